@@ -1,0 +1,59 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/elkvco.toml
+CELLS := $(wildcard cells/*.sch)
+SYMBOLS := $(wildcard cells/*.sym)
+RTL := rtl/elkvco_sequencer.sv rtl/elkvco_decode.sv rtl/elkvco_cosim.sv
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all netlist rtl test typ corners mc core model signoff blocks clean
+
+all: netlist rtl
+
+# BUILD
+netlist: build/spice/.done
+
+build/spice/.done: $(CELLS) $(SYMBOLS) tools/netlist.py xschemrc
+	$(PYTHON) tools/netlist.py build/spice $(CELLS)
+	touch $@
+
+rtl: build/rtl/elkvco_cosim
+
+build/rtl/elkvco_cosim: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+build/rtl/decode_tb: $(RTL) tests/rtl/decode_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/elkvco_decode.sv tests/rtl/decode_tb.sv
+
+# TESTS
+test: all build/rtl/decode_tb
+	vvp -n build/rtl/decode_tb
+	$(PYTHON) -m pytest -q tests
+
+# BENCHES
+typ: all
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+	$(SIGNOFF) sim $(CONFIG) step --corner tt
+
+corners: all
+	for corner in ss ff; do \
+	  $(SIGNOFF) sim $(CONFIG) convert --corner $$corner || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) step --corner $$corner || exit 1; \
+	done
+
+mc core model:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+# DESIGN-TIME BLOCK BENCHES
+blocks: all
+	$(SIGNOFF) sim benches/blocks/ring.toml ring_sweep --corner tt
+	$(SIGNOFF) sim benches/blocks/ring.toml ring_sweep --corner ss
+
+clean:
+	rm -rf build

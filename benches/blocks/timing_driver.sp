@@ -1,0 +1,164 @@
+* clock_driver timing through one 100 ns conversion cycle, starting in track
+
+* LOGIC OUTPUT MODEL
+* Sources stand for the dac bridges, and each input is then driven through
+* two small inverters sized like a standard-cell buffer.
+.subckt logic_buffer a y vdd vss
+xn1 mid a vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 y mid vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* SUPPLIES
+vlogic vdd 0 {vdd}
+vdriver vdd_driver 0 {vdd}
+
+* SEQUENCE
+* Track until 20 ns, count until 100 ns, sample at 100 ns, capture at 110 ns, hold at 120 ns.
+vphis phis_src 0 pwl(0 {vdd} 19.9n {vdd} 20.1n 0 99.9n 0 100.1n {vdd} 119.9n {vdd} 120.1n 0)
+venable enable_src 0 pwl(0 {vdd} 99.9n {vdd} 100.1n 0 109.9n 0 110.1n {vdd})
+vclear clear_src 0 pwl(0 {vdd} 19.9n {vdd} 20.1n 0 109.9n 0 110.1n {vdd} 119.9n {vdd} 120.1n 0)
+vcal cal_src 0 pwl(0 {vdd} 49.9n {vdd} 50.1n 0)
+xb1 phis_src phis_req vdd 0 logic_buffer
+xb2 enable_src count_enable vdd 0 logic_buffer
+xb3 clear_src count_clear vdd 0 logic_buffer
+xb4 cal_src cal vdd 0 logic_buffer
+
+* DEVICE UNDER TEST
+xdut phis_req count_enable count_clear cal trk_vin trk_cal bp rst rstb phibuf cnt_en cnt_clr
++ vdd_driver 0 clock_driver
+
+* LOAD ESTIMATES
+cl_trk_vin trk_vin 0 40f
+cl_trk_cal trk_cal 0 40f
+cl_bp bp 0 100f
+cl_rst rst 0 150f
+cl_rstb rstb 0 150f
+cl_phibuf phibuf 0 60f
+cl_cnt_en cnt_en 0 20f
+cl_cnt_clr cnt_clr 0 40f
+
+.control
+set num_threads=1
+save vdd phis_req count_enable count_clear trk_vin trk_cal bp rst rstb phibuf cnt_en cnt_clr i(vdriver)
++ xdut.replica xdut.enable_early
+tran 2p 125n 0 5p
+
+* LEVELS
+let phis = v(phis_req) / v(vdd)
+let enable = v(count_enable) / v(vdd)
+let clear = v(count_clear) / v(vdd)
+let pulse = v(phibuf) / v(vdd)
+let stop = v(cnt_en) / v(vdd)
+let cleared = v(cnt_clr) / v(vdd)
+let vin_track = v(trk_vin) / v(vdd)
+let cal_track = v(trk_cal) / v(vdd)
+let plate = v(bp) / v(vdd)
+let reset = v(rst) / v(vdd)
+let reset_b = v(rstb) / v(vdd)
+let replica = v(xdut.replica) / v(vdd)
+let enable_early = v(xdut.enable_early) / v(vdd)
+
+* SAMPLING EDGE AT 100 NS
+meas tran t_phis_rise when phis=0.5 rise=1 td=90n
+meas tran t_pulse_rise when pulse=0.5 rise=1 td=90n
+meas tran t_pulse_fall when pulse=0.5 fall=1 td=90n
+meas tran t_pulse_low when pulse=0.1 fall=1 td=90n
+meas tran t_pulse_r10 when pulse=0.1 rise=1 td=90n
+meas tran t_pulse_r90 when pulse=0.9 rise=1 td=90n
+meas tran t_stop when stop=0.5 fall=1 td=90n
+meas tran t_stop_f90 when stop=0.9 fall=1 td=90n
+meas tran t_stop_f10 when stop=0.1 fall=1 td=90n
+meas tran stop_leak max stop from=101n to=109.5n
+meas tran t_replica_rise when replica=0.5 rise=1 td=90n
+meas tran t_replica_fall when replica=0.5 fall=1 td=90n
+meas tran t_enable_early_fall when enable_early=0.5 fall=1 td=90n
+meas tran t_pulse_f90 when pulse=0.9 fall=1 td=90n
+meas tran t_track_start when vin_track=0.1 rise=1 td=90n
+meas tran t_track_r90 when vin_track=0.9 rise=1 td=90n
+meas tran t_plate_rise when plate=0.5 rise=1 td=90n
+meas tran t_track_rise when vin_track=0.5 rise=1 td=90n
+meas tran t_reset_start when reset=0.1 rise=1 td=90n
+meas tran t_reset_rise when reset=0.5 rise=1 td=90n
+meas tran t_reset_b_fall when reset_b=0.5 fall=1 td=90n
+meas tran t_reset_r10 when reset=0.1 rise=1 td=90n
+meas tran t_reset_r90 when reset=0.9 rise=1 td=90n
+meas tran t_reset_b_f90 when reset_b=0.9 fall=1 td=90n
+meas tran t_reset_b_f10 when reset_b=0.1 fall=1 td=90n
+meas tran cal_track_leak max cal_track from=100n to=121n
+meas tran cal_track_high min cal_track from=10n to=19n
+meas tran vin_track_leak max vin_track from=0 to=19n
+
+* CAPTURE EDGE AT 110 NS
+meas tran t_cleared when cleared=0.5 rise=1 td=105n
+meas tran t_reopen when stop=0.5 rise=1 td=105n
+
+* HOLD EDGE AT 120 NS
+meas tran t_phis_fall when phis=0.5 fall=1 td=115n
+meas tran t_track_fall when vin_track=0.5 fall=1 td=115n
+meas tran t_track_f90 when vin_track=0.9 fall=1 td=115n
+meas tran t_track_f10 when vin_track=0.1 fall=1 td=115n
+meas tran t_plate_fall when plate=0.5 fall=1 td=115n
+meas tran t_reset_fall when reset=0.5 fall=1 td=115n
+meas tran t_reset_b_rise when reset_b=0.5 rise=1 td=115n
+meas tran t_reset_f90 when reset=0.9 fall=1 td=115n
+meas tran t_reset_f10 when reset=0.1 fall=1 td=115n
+meas tran t_reset_b_r10 when reset_b=0.1 rise=1 td=115n
+meas tran t_reset_b_r90 when reset_b=0.9 rise=1 td=115n
+
+* SUPPLY
+meas tran supply_current avg i(vdriver) from=20n to=120n
+
+let phibuf_delay_ps = (t_pulse_rise - t_phis_rise) * 1e12
+let phibuf_width_ns = (t_pulse_fall - t_pulse_rise) * 1e9
+let phibuf_rise_ps = (t_pulse_r90 - t_pulse_r10) * 1e12
+let phibuf_fall_ps = (t_pulse_low - t_pulse_f90) * 1e12
+let stop_skew_ps = (t_stop - t_pulse_rise) * 1e12
+let enable_fall_after_stop_ns = (t_enable_early_fall - t_replica_rise) * 1e9
+let enable_fall_before_end_ns = (t_replica_fall - t_enable_early_fall) * 1e9
+let cnt_en_fall_ps = (t_stop_f10 - t_stop_f90) * 1e12
+let track_after_phibuf_ps = (t_track_start - t_pulse_low) * 1e12
+let trk_rise_ps = (t_track_r90 - t_track_start) * 1e12
+let bp_rise_after_track_ps = (t_plate_rise - t_track_rise) * 1e12
+let rst_after_phibuf_ps = (t_reset_start - t_pulse_low) * 1e12
+let rst_skew_rise_ps = (t_reset_rise - t_reset_b_fall) * 1e12
+let rst_rise_ps = (t_reset_r90 - t_reset_r10) * 1e12
+let reopen_after_clear_ns = (t_reopen - t_cleared) * 1e9
+let track_fall_delay_ps = (t_track_fall - t_phis_fall) * 1e12
+let trk_fall_ps = (t_track_f10 - t_track_f90) * 1e12
+let bp_after_track_ns = (t_plate_fall - t_track_fall) * 1e9
+let release_after_bp_ns = (t_reset_fall - t_plate_fall) * 1e9
+let release_after_phis_ns = (t_reset_fall - t_phis_fall) * 1e9
+let rst_skew_fall_ps = (t_reset_fall - t_reset_b_rise) * 1e12
+let rst_fall_ps = (t_reset_f10 - t_reset_f90) * 1e12
+let rstb_fall_ps = (t_reset_b_f10 - t_reset_b_f90) * 1e12
+let rstb_rise_ps = (t_reset_b_r90 - t_reset_b_r10) * 1e12
+let supply_ua = -supply_current * 1e6
+echo "phibuf_delay_ps = $&phibuf_delay_ps"
+echo "phibuf_width_ns = $&phibuf_width_ns"
+echo "phibuf_rise_ps = $&phibuf_rise_ps"
+echo "phibuf_fall_ps = $&phibuf_fall_ps"
+echo "stop_skew_ps = $&stop_skew_ps"
+echo "enable_fall_after_stop_ns = $&enable_fall_after_stop_ns"
+echo "enable_fall_before_end_ns = $&enable_fall_before_end_ns"
+echo "cnt_en_fall_ps = $&cnt_en_fall_ps"
+echo "track_after_phibuf_ps = $&track_after_phibuf_ps"
+echo "trk_rise_ps = $&trk_rise_ps"
+echo "bp_rise_after_track_ps = $&bp_rise_after_track_ps"
+echo "rst_after_phibuf_ps = $&rst_after_phibuf_ps"
+echo "rst_skew_rise_ps = $&rst_skew_rise_ps"
+echo "rst_rise_ps = $&rst_rise_ps"
+echo "reopen_after_clear_ns = $&reopen_after_clear_ns"
+echo "track_fall_delay_ps = $&track_fall_delay_ps"
+echo "trk_fall_ps = $&trk_fall_ps"
+echo "bp_after_track_ns = $&bp_after_track_ns"
+echo "release_after_bp_ns = $&release_after_bp_ns"
+echo "release_after_phis_ns = $&release_after_phis_ns"
+echo "rst_skew_fall_ps = $&rst_skew_fall_ps"
+echo "rst_fall_ps = $&rst_fall_ps"
+echo "rstb_fall_ps = $&rstb_fall_ps"
+echo "rstb_rise_ps = $&rstb_rise_ps"
+echo "supply_ua = $&supply_ua"
+.endc
+.end

@@ -1,0 +1,42 @@
+import os
+import sys
+
+from elkvco import bench, measure
+
+folder = os.environ["SIGNOFF_DIR"]
+taps = [bench.tap(k) for k in range(33)]
+mids = [bench.midpoint(k) for k in range(32)]
+
+# STEP CHOICE
+# Every conversion runs at 20 ps; the fastest one is repeated at 10 ps and the whole set at 10 ps
+# when the two disagree by more than one raw code.
+check = bench.midpoint(31)
+check.name = "check10"
+check.step_ps = 10
+results = bench.run_all(taps + mids + [check], os.path.join(folder, "s20"), bench.STEP_PS)
+step_ps = bench.STEP_PS
+print(f"step_check_codes = {results[-1]['raw'] - results[-2]['raw']}")
+if abs(results[-1]["raw"] - results[-2]["raw"]) > 1:
+    step_ps = 10
+    results = bench.run_all(taps + mids, os.path.join(folder, "s10"), step_ps)
+tap_codes = [r["raw"] for r in results[:33]]
+mid_codes = [r["raw"] for r in results[33:65]]
+
+for conversion, result in zip(taps + mids, results):
+    print(f"# {conversion.name} raw {result['raw']} held {result['held']:.5f} seconds {result['seconds']:.0f}",
+          file=sys.stderr)
+
+# FIGURES
+in_order = [code for pair in zip(tap_codes, mid_codes) for code in pair] + [tap_codes[-1]]
+print(f"misordered = {measure.misordered(in_order)}")
+print(f"segment_min_codes = {min(measure.segment_codes(tap_codes))}")
+print(f"raw_span_codes = {tap_codes[-1] - tap_codes[0]}")
+print(f"step_ps = {step_ps}")
+print(f"seconds_per_conversion = {sum(r['seconds'] for r in results[:65]) / 65:.1f}")
+try:
+    inl, dnl = measure.raw_linearity(tap_codes)
+    print(f"raw_inl_lsb = {abs(measure.worst(inl)):.3f}")
+    print(f"raw_dnl_lsb = {abs(measure.worst(dnl)):.3f}")
+    print(f"inl_max_lsb = {abs(measure.worst(measure.inl_midpoints(tap_codes, mid_codes))):.3f}")
+except measure.MeasureError as error:
+    print(f"no INL: {error}", file=sys.stderr)

@@ -1,0 +1,165 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -1000 -400 0 0 {name=p1 lab=ph1}
+C {ipin.sym} -1000 -360 0 0 {name=p2 lab=ph2}
+C {ipin.sym} -1000 -320 0 0 {name=p3 lab=en}
+C {ipin.sym} -1000 -280 0 0 {name=p4 lab=clr}
+C {opin.sym} -1000 -240 0 0 {name=p5 lab=ca0}
+C {opin.sym} -1000 -200 0 0 {name=p6 lab=ca1}
+C {opin.sym} -1000 -160 0 0 {name=p7 lab=ca2}
+C {opin.sym} -1000 -120 0 0 {name=p8 lab=ca3}
+C {opin.sym} -1000 -80 0 0 {name=p9 lab=ca4}
+C {opin.sym} -1000 -40 0 0 {name=p10 lab=ca5}
+C {opin.sym} -1000 0 0 0 {name=p11 lab=ca6}
+C {opin.sym} -1000 40 0 0 {name=p12 lab=cb0}
+C {opin.sym} -1000 80 0 0 {name=p13 lab=cb1}
+C {opin.sym} -1000 120 0 0 {name=p14 lab=cb2}
+C {opin.sym} -1000 160 0 0 {name=p15 lab=cb3}
+C {opin.sym} -1000 200 0 0 {name=p16 lab=cb4}
+C {opin.sym} -1000 240 0 0 {name=p17 lab=cb5}
+C {opin.sym} -1000 280 0 0 {name=p18 lab=cb6}
+C {iopin.sym} -1000 320 0 0 {name=p19 lab=vdd}
+C {iopin.sym} -1000 360 0 0 {name=p20 lab=vss}
+T {CLOCK SHIFTERS} -480 -510 0 0 0.4 0.4 {}
+C {clock_shifter.sym} -400 -400 0 0 {name=x1}
+C {lab_pin.sym} -480 -400 0 0 {name=l1 lab=ph1}
+C {lab_pin.sym} -480 -380 0 0 {name=l2 lab=ph2}
+C {lab_pin.sym} -480 -360 0 0 {name=l3 lab=en}
+C {lab_pin.sym} -320 -400 0 1 {name=l4 lab=clk_a}
+C {lab_pin.sym} -480 -340 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} -480 -320 0 0 {name=l6 lab=vss}
+T {rises with ph1} -460 -320 0 0 0.2 0.2 {}
+C {clock_shifter.sym} -80 -400 0 0 {name=x2}
+C {lab_pin.sym} -160 -400 0 0 {name=l7 lab=ph2}
+C {lab_pin.sym} -160 -380 0 0 {name=l8 lab=ph1}
+C {lab_pin.sym} -160 -360 0 0 {name=l9 lab=en}
+C {lab_pin.sym} 0 -400 0 1 {name=l10 lab=clk_b}
+C {lab_pin.sym} -160 -340 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} -160 -320 0 0 {name=l12 lab=vss}
+T {rises with ph2} -140 -320 0 0 0.2 0.2 {}
+C {capa.sym} 240 -400 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 240 -430 0 1 {name=l13 lab=ph1}
+C {lab_pin.sym} 240 -370 0 1 {name=l14 lab=vss}
+T {phase wire estimate} 180 -360 0 0 0.2 0.2 {}
+C {capa.sym} 360 -400 0 0 {name=C2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 360 -430 0 1 {name=l15 lab=ph2}
+C {lab_pin.sym} 360 -370 0 1 {name=l16 lab=vss}
+T {phase wire estimate} 300 -360 0 0 0.2 0.2 {}
+T {COUNT_A} -480 -210 0 0 0.4 0.4 {}
+C {tspc_dff.sym} -400 -100 0 0 {name=x3}
+C {lab_pin.sym} -480 -100 0 0 {name=l17 lab=ca0_b}
+C {lab_pin.sym} -480 -80 0 0 {name=l18 lab=clk_a}
+C {lab_pin.sym} -480 -60 0 0 {name=l19 lab=clr}
+C {lab_pin.sym} -320 -100 0 1 {name=l20 lab=ca0}
+C {lab_pin.sym} -320 -80 0 1 {name=l21 lab=ca0_b}
+C {lab_pin.sym} -480 -40 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} -480 -20 0 0 {name=l23 lab=vss}
+C {tspc_dff.sym} -80 -100 0 0 {name=x4}
+C {lab_pin.sym} -160 -100 0 0 {name=l24 lab=ca1_b}
+C {lab_pin.sym} -160 -80 0 0 {name=l25 lab=ca0_b}
+C {lab_pin.sym} -160 -60 0 0 {name=l26 lab=clr}
+C {lab_pin.sym} 0 -100 0 1 {name=l27 lab=ca1}
+C {lab_pin.sym} 0 -80 0 1 {name=l28 lab=ca1_b}
+C {lab_pin.sym} -160 -40 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} -160 -20 0 0 {name=l30 lab=vss}
+C {tspc_dff.sym} 240 -100 0 0 {name=x5}
+C {lab_pin.sym} 160 -100 0 0 {name=l31 lab=ca2_b}
+C {lab_pin.sym} 160 -80 0 0 {name=l32 lab=ca1_b}
+C {lab_pin.sym} 160 -60 0 0 {name=l33 lab=clr}
+C {lab_pin.sym} 320 -100 0 1 {name=l34 lab=ca2}
+C {lab_pin.sym} 320 -80 0 1 {name=l35 lab=ca2_b}
+C {lab_pin.sym} 160 -40 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 160 -20 0 0 {name=l37 lab=vss}
+C {tspc_dff.sym} 560 -100 0 0 {name=x6}
+C {lab_pin.sym} 480 -100 0 0 {name=l38 lab=ca3_b}
+C {lab_pin.sym} 480 -80 0 0 {name=l39 lab=ca2_b}
+C {lab_pin.sym} 480 -60 0 0 {name=l40 lab=clr}
+C {lab_pin.sym} 640 -100 0 1 {name=l41 lab=ca3}
+C {lab_pin.sym} 640 -80 0 1 {name=l42 lab=ca3_b}
+C {lab_pin.sym} 480 -40 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 480 -20 0 0 {name=l44 lab=vss}
+C {tspc_dff.sym} 880 -100 0 0 {name=x7}
+C {lab_pin.sym} 800 -100 0 0 {name=l45 lab=ca4_b}
+C {lab_pin.sym} 800 -80 0 0 {name=l46 lab=ca3_b}
+C {lab_pin.sym} 800 -60 0 0 {name=l47 lab=clr}
+C {lab_pin.sym} 960 -100 0 1 {name=l48 lab=ca4}
+C {lab_pin.sym} 960 -80 0 1 {name=l49 lab=ca4_b}
+C {lab_pin.sym} 800 -40 0 0 {name=l50 lab=vdd}
+C {lab_pin.sym} 800 -20 0 0 {name=l51 lab=vss}
+C {tspc_dff.sym} 1200 -100 0 0 {name=x8}
+C {lab_pin.sym} 1120 -100 0 0 {name=l52 lab=ca5_b}
+C {lab_pin.sym} 1120 -80 0 0 {name=l53 lab=ca4_b}
+C {lab_pin.sym} 1120 -60 0 0 {name=l54 lab=clr}
+C {lab_pin.sym} 1280 -100 0 1 {name=l55 lab=ca5}
+C {lab_pin.sym} 1280 -80 0 1 {name=l56 lab=ca5_b}
+C {lab_pin.sym} 1120 -40 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 1120 -20 0 0 {name=l58 lab=vss}
+C {tspc_dff.sym} 1520 -100 0 0 {name=x9}
+C {lab_pin.sym} 1440 -100 0 0 {name=l59 lab=ca6_b}
+C {lab_pin.sym} 1440 -80 0 0 {name=l60 lab=ca5_b}
+C {lab_pin.sym} 1440 -60 0 0 {name=l61 lab=clr}
+C {lab_pin.sym} 1600 -100 0 1 {name=l62 lab=ca6}
+C {lab_pin.sym} 1600 -80 0 1 {name=l63 lab=ca6_b}
+C {lab_pin.sym} 1440 -40 0 0 {name=l64 lab=vdd}
+C {lab_pin.sym} 1440 -20 0 0 {name=l65 lab=vss}
+T {COUNT_B} -480 90 0 0 0.4 0.4 {}
+C {tspc_dff.sym} -400 200 0 0 {name=x10}
+C {lab_pin.sym} -480 200 0 0 {name=l66 lab=cb0_b}
+C {lab_pin.sym} -480 220 0 0 {name=l67 lab=clk_b}
+C {lab_pin.sym} -480 240 0 0 {name=l68 lab=clr}
+C {lab_pin.sym} -320 200 0 1 {name=l69 lab=cb0}
+C {lab_pin.sym} -320 220 0 1 {name=l70 lab=cb0_b}
+C {lab_pin.sym} -480 260 0 0 {name=l71 lab=vdd}
+C {lab_pin.sym} -480 280 0 0 {name=l72 lab=vss}
+C {tspc_dff.sym} -80 200 0 0 {name=x11}
+C {lab_pin.sym} -160 200 0 0 {name=l73 lab=cb1_b}
+C {lab_pin.sym} -160 220 0 0 {name=l74 lab=cb0_b}
+C {lab_pin.sym} -160 240 0 0 {name=l75 lab=clr}
+C {lab_pin.sym} 0 200 0 1 {name=l76 lab=cb1}
+C {lab_pin.sym} 0 220 0 1 {name=l77 lab=cb1_b}
+C {lab_pin.sym} -160 260 0 0 {name=l78 lab=vdd}
+C {lab_pin.sym} -160 280 0 0 {name=l79 lab=vss}
+C {tspc_dff.sym} 240 200 0 0 {name=x12}
+C {lab_pin.sym} 160 200 0 0 {name=l80 lab=cb2_b}
+C {lab_pin.sym} 160 220 0 0 {name=l81 lab=cb1_b}
+C {lab_pin.sym} 160 240 0 0 {name=l82 lab=clr}
+C {lab_pin.sym} 320 200 0 1 {name=l83 lab=cb2}
+C {lab_pin.sym} 320 220 0 1 {name=l84 lab=cb2_b}
+C {lab_pin.sym} 160 260 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 160 280 0 0 {name=l86 lab=vss}
+C {tspc_dff.sym} 560 200 0 0 {name=x13}
+C {lab_pin.sym} 480 200 0 0 {name=l87 lab=cb3_b}
+C {lab_pin.sym} 480 220 0 0 {name=l88 lab=cb2_b}
+C {lab_pin.sym} 480 240 0 0 {name=l89 lab=clr}
+C {lab_pin.sym} 640 200 0 1 {name=l90 lab=cb3}
+C {lab_pin.sym} 640 220 0 1 {name=l91 lab=cb3_b}
+C {lab_pin.sym} 480 260 0 0 {name=l92 lab=vdd}
+C {lab_pin.sym} 480 280 0 0 {name=l93 lab=vss}
+C {tspc_dff.sym} 880 200 0 0 {name=x14}
+C {lab_pin.sym} 800 200 0 0 {name=l94 lab=cb4_b}
+C {lab_pin.sym} 800 220 0 0 {name=l95 lab=cb3_b}
+C {lab_pin.sym} 800 240 0 0 {name=l96 lab=clr}
+C {lab_pin.sym} 960 200 0 1 {name=l97 lab=cb4}
+C {lab_pin.sym} 960 220 0 1 {name=l98 lab=cb4_b}
+C {lab_pin.sym} 800 260 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 800 280 0 0 {name=l100 lab=vss}
+C {tspc_dff.sym} 1200 200 0 0 {name=x15}
+C {lab_pin.sym} 1120 200 0 0 {name=l101 lab=cb5_b}
+C {lab_pin.sym} 1120 220 0 0 {name=l102 lab=cb4_b}
+C {lab_pin.sym} 1120 240 0 0 {name=l103 lab=clr}
+C {lab_pin.sym} 1280 200 0 1 {name=l104 lab=cb5}
+C {lab_pin.sym} 1280 220 0 1 {name=l105 lab=cb5_b}
+C {lab_pin.sym} 1120 260 0 0 {name=l106 lab=vdd}
+C {lab_pin.sym} 1120 280 0 0 {name=l107 lab=vss}
+C {tspc_dff.sym} 1520 200 0 0 {name=x16}
+C {lab_pin.sym} 1440 200 0 0 {name=l108 lab=cb6_b}
+C {lab_pin.sym} 1440 220 0 0 {name=l109 lab=cb5_b}
+C {lab_pin.sym} 1440 240 0 0 {name=l110 lab=clr}
+C {lab_pin.sym} 1600 200 0 1 {name=l111 lab=cb6}
+C {lab_pin.sym} 1600 220 0 1 {name=l112 lab=cb6_b}
+C {lab_pin.sym} 1440 260 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 1440 280 0 0 {name=l114 lab=vss}

@@ -1,0 +1,147 @@
+"""Figures of the converter from its raw codes: decode, calibration table, INL, segments, step error."""
+import math
+
+TAPS = 33
+SEGMENTS = 32
+LSB_PER_SEGMENT = 8
+CODES = 256
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _check_code(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasureError(f"{name} is not a finite number: {value!r}")
+    return value
+
+
+# PHASE-FOLDING DECODE
+
+def position(fq):
+    """Phase position P (0..15) from the eight sampled odd phases, fq[0] = ph1."""
+    if len(fq) != 8 or any(bit not in (0, 1) for bit in fq):
+        raise MeasureError(f"fq must be eight bits, got {fq!r}")
+    count = sum(fq)
+    return 16 - count if fq[7] else count
+
+
+def decode(fq, count_a, count_b):
+    """Raw code 16 m + P, taking the counter that is far from its own edge."""
+    for value, name in ((count_a, "count_a"), (count_b, "count_b")):
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 128:
+            raise MeasureError(f"{name} must be a 7-bit count, got {value!r}")
+    p = position(fq)
+    if 5 <= p <= 12:
+        periods = (count_a - 1) % 128
+    elif p <= 4:
+        periods = count_b
+    else:
+        periods = (count_b - 1) % 128
+    return 16 * periods + p
+
+
+# CALIBRATION TABLE
+
+def table_from_taps(tap_codes):
+    """The 33 tap codes as a calibration table; they must rise strictly."""
+    if len(tap_codes) != TAPS:
+        raise MeasureError(f"need {TAPS} tap codes, got {len(tap_codes)}")
+    table = [_check_code(code, f"tap {k}") for k, code in enumerate(tap_codes)]
+    for k in range(SEGMENTS):
+        if table[k + 1] <= table[k]:
+            raise MeasureError(f"tap {k + 1} code {table[k + 1]} does not exceed tap {k} code {table[k]}")
+    return table
+
+
+def interpolate(raw, table):
+    """Unrounded 8-bit value of a raw code: 8k + 8 (raw - R_k) / (R_k+1 - R_k), clamped to the table."""
+    raw = _check_code(raw, "raw code")
+    raw = min(max(raw, table[0]), table[-1])
+    segment = 0
+    while segment < SEGMENTS - 1 and raw >= table[segment + 1]:
+        segment += 1
+    low, high = table[segment], table[segment + 1]
+    return LSB_PER_SEGMENT * segment + LSB_PER_SEGMENT * (raw - low) / (high - low)
+
+
+def output_code(raw, table):
+    """The rounded, saturated 8-bit output."""
+    return min(CODES - 1, max(0, int(math.floor(interpolate(raw, table) + 0.5))))
+
+
+# FIGURES
+
+def misordered(codes):
+    """Conversions, in input order, whose raw code fails to exceed the one before."""
+    if len(codes) < 2:
+        raise MeasureError("need at least two conversions")
+    values = [_check_code(code, "raw code") for code in codes]
+    return sum(1 for before, after in zip(values, values[1:]) if after <= before)
+
+
+def segment_codes(tap_codes):
+    """Raw codes in each tap-to-tap segment (may be zero or negative on a broken converter)."""
+    if len(tap_codes) != TAPS:
+        raise MeasureError(f"need {TAPS} tap codes, got {len(tap_codes)}")
+    values = [_check_code(code, f"tap {k}") for k, code in enumerate(tap_codes)]
+    return [values[k + 1] - values[k] for k in range(SEGMENTS)]
+
+
+def inl_midpoints(tap_codes, midpoint_codes):
+    """Unrounded interpolated value at each midpoint minus its ideal 8k + 4, in LSB."""
+    table = table_from_taps(tap_codes)
+    if len(midpoint_codes) != SEGMENTS:
+        raise MeasureError(f"need {SEGMENTS} midpoint codes, got {len(midpoint_codes)}")
+    return [interpolate(code, table) - (LSB_PER_SEGMENT * k + LSB_PER_SEGMENT / 2)
+            for k, code in enumerate(midpoint_codes)]
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    if not values:
+        raise MeasureError("no values")
+    return max(values, key=abs)
+
+
+def raw_linearity(tap_codes):
+    """Before calibration: tap INL against the end-point line, and segment DNL, both in LSB."""
+    codes = segment_codes(tap_codes)
+    span = tap_codes[-1] - tap_codes[0]
+    if span <= 0:
+        raise MeasureError("tap codes do not rise from end to end")
+    per_lsb = span / (SEGMENTS * LSB_PER_SEGMENT)
+    inl = [(tap_codes[k] - tap_codes[0]) / per_lsb - LSB_PER_SEGMENT * k for k in range(TAPS)]
+    dnl = [code / per_lsb - LSB_PER_SEGMENT for code in codes]
+    return inl, dnl
+
+
+def step_error(first, settled, codes_per_lsb):
+    """Largest error of the first conversion after a step against the settled one, unrounded, in LSB.
+
+    codes_per_lsb is the local raw slope at each end, measured one segment in from it.
+    """
+    if not (len(first) == len(settled) == len(codes_per_lsb)) or not first:
+        raise MeasureError("first, settled and slope lists must pair up")
+    errors = []
+    for a, b, slope in zip(first, settled, codes_per_lsb):
+        if _check_code(slope, "slope") <= 0:
+            raise MeasureError(f"raw slope must be positive, got {slope}")
+        errors.append(abs(_check_code(a, "first") - _check_code(b, "settled")) / slope)
+    return max(errors)
+
+
+def sweep_errors(codes):
+    """Decode errors of a sweep of the sampling instant over one ring period.
+
+    The whole sweep should add 16 raw codes, a few at each point; a counter read on the wrong side
+    of its edge moves one point by 16.
+    """
+    if len(codes) < 3:
+        raise MeasureError("a sweep needs at least three points")
+    values = [_check_code(code, "raw code") for code in codes]
+    bad = sum(1 for before, after in zip(values, values[1:]) if not -2 <= after - before <= 6)
+    if not 12 <= values[-1] - values[0] <= 20:
+        bad += 1
+    return bad

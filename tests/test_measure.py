@@ -1,0 +1,186 @@
+import math
+
+import pytest
+
+from elkvco import measure
+
+
+def ring_state(steps):
+    """fq, count_a, count_b of a ring released from reset after a number of phase steps."""
+    p = steps % 16
+    fq = [1 if i < p else 0 for i in range(8)] if p <= 8 else [0 if i < p - 8 else 1 for i in range(8)]
+    return fq, ((steps + 15) // 16) % 128, ((steps + 7) // 16) % 128
+
+
+def linear_table(start=100, per_segment=20):
+    return [start + per_segment * k for k in range(33)]
+
+
+# DECODE
+
+def test_decode_recovers_every_step_count():
+    for steps in range(0, 1701):
+        assert measure.decode(*ring_state(steps)) == steps
+
+
+def test_decode_ignores_the_counter_near_its_edge():
+    for steps in range(1, 1701):
+        fq, count_a, count_b = ring_state(steps)
+        if 5 <= measure.position(fq) <= 12:
+            count_b = (count_b + 1) % 128
+        else:
+            count_a = (count_a + 1) % 128
+        assert measure.decode(fq, count_a, count_b) == steps
+
+
+def test_position_reads_both_halves():
+    assert measure.position([1, 1, 1, 0, 0, 0, 0, 0]) == 3
+    assert measure.position([0, 0, 0, 1, 1, 1, 1, 1]) == 11
+    assert measure.position([0, 0, 0, 0, 0, 1, 1, 1]) == 13
+    assert measure.position([1] * 8) == 8
+    assert measure.position([0] * 8) == 0
+
+
+@pytest.mark.parametrize("fq, count_a, count_b", [
+    ([1, 1, 0], 1, 0),
+    ([1, 1, 1, 1, 2, 0, 0, 0], 1, 0),
+    ([1, 1, 1, 1, 0, 0, 0, 0], 128, 0),
+    ([1, 1, 1, 1, 0, 0, 0, 0], 1, -1),
+    ([1, 1, 1, 1, 0, 0, 0, 0], 1.0, 0),
+])
+def test_decode_refuses_garbled_input(fq, count_a, count_b):
+    with pytest.raises(measure.MeasureError):
+        measure.decode(fq, count_a, count_b)
+
+
+# INTERPOLATION AND INL
+
+def test_midpoints_of_a_linear_table_are_exact():
+    table = linear_table()
+    for k in range(32):
+        assert measure.interpolate(110 + 20 * k, table) == pytest.approx(8 * k + 4)
+
+
+def test_interpolation_follows_segment_width():
+    table = linear_table(per_segment=40)
+    assert measure.interpolate(100 + 40 * 3 + 10, table) == pytest.approx(26.0)
+    assert measure.interpolate(100 + 40 * 3 + 20, table) == pytest.approx(28.0)
+
+
+def test_interpolation_clamps_and_output_saturates():
+    table = linear_table()
+    assert measure.interpolate(0, table) == 0
+    assert measure.interpolate(10_000, table) == 256
+    assert measure.output_code(10_000, table) == 255
+    assert measure.output_code(0, table) == 0
+
+
+def test_inl_is_unrounded():
+    # 1.4 LSB high at the midpoint of segment 10: rounding would report 1.0
+    taps = linear_table()
+    mids = [110 + 20 * k for k in range(32)]
+    mids[10] += 1.4 * 20 / 8
+    inl = measure.inl_midpoints(taps, mids)
+    assert measure.worst(inl) == pytest.approx(1.4)
+    assert abs(measure.worst(inl)) > 1.0
+
+
+def test_inl_sign_and_worst_in_both_orders():
+    taps = linear_table()
+    mids = [110 + 20 * k for k in range(32)]
+    mids[3] -= 0.6 * 20 / 8
+    mids[20] += 0.3 * 20 / 8
+    assert measure.worst(measure.inl_midpoints(taps, mids)) == pytest.approx(-0.6)
+    mids = [110 + 20 * k for k in range(32)]
+    mids[3] += 0.3 * 20 / 8
+    mids[20] -= 0.6 * 20 / 8
+    assert measure.worst(measure.inl_midpoints(taps, mids)) == pytest.approx(-0.6)
+
+
+def test_inl_refuses_a_table_that_does_not_rise():
+    taps = linear_table()
+    taps[7] = taps[6]
+    with pytest.raises(measure.MeasureError):
+        measure.inl_midpoints(taps, [0] * 32)
+
+
+@pytest.mark.parametrize("taps, mids", [
+    (linear_table()[:32], [110] * 32),
+    (linear_table(), [110] * 31),
+    (linear_table()[:32] + [math.nan], [110] * 32),
+    (linear_table(), [110] * 31 + ["x"]),
+])
+def test_inl_refuses_missing_or_garbled_input(taps, mids):
+    with pytest.raises(measure.MeasureError):
+        measure.inl_midpoints(taps, mids)
+
+
+# SEGMENTS AND ORDER
+
+def test_segment_codes_find_the_narrow_segment():
+    taps = linear_table()
+    taps[17] -= 9
+    codes = measure.segment_codes(taps)
+    assert min(codes) == 11
+    assert codes.index(11) == 16
+    assert max(codes) == 29
+
+
+def test_misordered_counts_each_step_down_or_repeat():
+    assert measure.misordered([1, 2, 3, 4]) == 0
+    assert measure.misordered([1, 3, 2, 4, 4]) == 2
+    assert measure.misordered([4, 3, 2, 1]) == 3
+    with pytest.raises(measure.MeasureError):
+        measure.misordered([1])
+    with pytest.raises(measure.MeasureError):
+        measure.misordered([1, None])
+
+
+def test_raw_linearity_of_a_bowed_table():
+    taps = [100 + 20 * k + (0.25 * k * (32 - k)) for k in range(33)]
+    inl, dnl = measure.raw_linearity(taps)
+    assert inl[0] == pytest.approx(0) and inl[32] == pytest.approx(0)
+    assert measure.worst(inl) == pytest.approx(0.25 * 16 * 16 * 8 / 20)
+    assert dnl[0] > 0 > dnl[31]
+
+
+# STEP
+
+def test_step_error_in_lsb():
+    assert measure.step_error([103, 500], [100, 500], [3.0, 3.0]) == pytest.approx(1.0)
+    assert measure.step_error([100, 494], [100, 500], [3.0, 3.0]) == pytest.approx(2.0)
+    assert measure.step_error([100, 494], [100, 500], [3.0, 6.0]) == pytest.approx(1.0)
+
+
+def test_step_error_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.step_error([1], [1, 2], [3.0, 3.0])
+    with pytest.raises(measure.MeasureError):
+        measure.step_error([1], [1], [0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.step_error([], [], [])
+
+
+# SAMPLING-INSTANT SWEEP
+
+def test_clean_sweep_has_no_decode_error():
+    assert measure.sweep_errors(list(range(500, 517))) == 0
+    assert measure.sweep_errors([500, 501, 501, 503, 504, 504, 506, 507, 508, 509, 510, 512, 512, 513, 514, 515, 516]) == 0
+
+
+def test_counter_slip_is_caught_either_way():
+    codes = list(range(500, 517))
+    codes[6] += 16
+    assert measure.sweep_errors(codes) == 2
+    codes = list(range(500, 517))
+    codes[6] -= 16
+    assert measure.sweep_errors(codes) == 2
+    codes = list(range(500, 517))
+    codes[-1] += 16
+    assert measure.sweep_errors(codes) == 2
+
+
+def test_sweep_that_misses_a_period_is_an_error():
+    assert measure.sweep_errors([500 + k // 2 for k in range(17)]) == 1
+    with pytest.raises(measure.MeasureError):
+        measure.sweep_errors([1, 2])

@@ -1,0 +1,4 @@
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/cells
+set top_is_subckt 1
+set undo_type memory

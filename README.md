@@ -1,0 +1,77 @@
+# elkvco
+
+elkvco is a 10 MS/s, 8-bit analog-to-digital converter for SKY130 built around a resettable ring
+VCO. It digitises the phase-current shunt amplifier of a motor-inverter controller: 0.75 to 1.35 V
+single-ended, driven through 1 kOhm, on a 1.71 to 1.89 V supply from -40 to 125 C. Every conversion
+starts the ring from one fixed phase, so the count of phase steps in an 80 ns window follows the held
+input with no memory of the sample before. The converter calibrates itself at start-up against a
+33-tap resistor string.
+
+```
+            +-------------+  hold   +----------------+  ph1..ph16  +----------------+  fq[7:0]
+  vin ----->| sampler     |-------->| ring core      |------------>| fine quantizer |---------+
+   1 kOhm   | 2 bootstrap |         | 8 delay cells, |      |      +----------------+         |
+            | switches,   |         | LVT tail,      |      |      +----------------+  counts |
+  vrefp --->| shifted hold|         | adaptive reset |      +----->| ripple counter |------+  |
+  vrefn -+  +-------------+         +----------------+  ph1, ph2   +----------------+      |  |
+         |        ^ cal_bus                ^ rst/rstb                   ^ cnt_en, cnt_clr   v  v
+         |  +-------------+         +----------------------------------------------+   +--------+
+         +->| reference   |<--cal---| clock driver (track, bottom plate, reset,      |<--| logic  |
+            | string, 33  |         | release delay, PHIBUF and its replica)        |   | (RTL)  |
+            | tap switches|<-sel----+----------------------------------------------+   +--------+
+            +-------------+                                           phis_req, count_enable, count_clear
+```
+
+## Results
+
+Figures come from the transistor-level schematic (estimated wire loads, no layout yet) unless a row
+says otherwise. The run that made each figure is named beside it.
+
+RESULTS_TABLE
+
+The figures that are not met, and every part of the specification that is not built yet, are listed
+in `signoff/pending`, which CI prints.
+
+## Set up and run
+
+The project needs the machine's EDA tools (ngspice 45, xschem, Icarus Verilog, GNU make, Python 3)
+and the SKY130 kit under `$PDK_ROOT`, plus the sign-off command `signoff`, which is a tool the
+project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; an
+`SIGNOFF OPEN` run has items on the pending list.
+
+```
+python3 -m pip install -r requirements.txt && make test
+make typ
+```
+
+The first command builds the netlists and the logic model and runs the tests; the second converts
+the 33 taps, the 32 midpoints and a full-scale step at the typical corner. `bash .ci/run` does what
+CI does: a clean build, the tests, and `signoff run` on every configuration in `signoff/`.
+
+| Target | What it runs |
+|---|---|
+| `make netlist` | xschem netlists of every cell into `build/spice/` |
+| `make rtl` | the Icarus model of the logic that ngspice runs through d_cosim |
+| `make test` | the decode testbench and the Python tests of the measurements |
+| `make typ` | `convert` and `step` at tt |
+| `make corners` | `convert` and `step` at ss and ff |
+| `make signoff` | the whole sign-off run |
+| `make blocks` | the ring core's frequency sweep at tt and ss |
+| `make mc`, `make core`, `make model` | not built yet; they fail with a pointer to `signoff/pending` |
+
+## Simulation time
+
+SIM_TIME
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one xschem schematic a block, with symbols for the blocks placed inside others |
+| `spice/` | `elkvco_core.spice`, the hand-written analog top |
+| `rtl/` | sequencer, decode and the d_cosim wrapper, in SystemVerilog |
+| `benches/` | sign-off benches; `benches/blocks/` holds the design-time block benches |
+| `elkvco/` | the measurements (decode, calibration table, INL, segments, step error, ring events) and the conversion runner |
+| `tests/` | tests of the measurements and the decode |
+| `doc/` | design notes, the review table and notes on design failures |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
