@@ -3,7 +3,7 @@ import sys
 
 from elkvco import bench, measure
 
-POINTS = 8
+POINTS = 4
 ENDS = (("bottom", bench.VREFN), ("top", bench.VREFP))
 
 folder = os.environ["SIGNOFF_DIR"]

@@ -20,6 +20,8 @@ TRACK_NS = 18
 RAW_BITS = 11
 # largest simulator step; 20 ps matched 10 ps within one raw code at the top of the range (tt)
 STEP_PS = 20
+# boost capacitor voltage while tracking, as a share of VDD (input_step block deck: 0.958 to 0.982)
+BOOST = 0.97
 
 
 def tap_voltage(k):
@@ -158,10 +160,12 @@ aout {_wrap(['[' + dac_in[0]] + dac_in[1:-1] + [dac_in[-1] + ']'])}
 * CONVERTER
 xcore {_wrap(core_ports)} elkvco_core
 {ic_lines}
+* KLU gave the same raw code as Sparse at the top of the range, about 1.3 times faster
+.options klu
 
 .control
 set num_threads=1
-save vdd {' '.join(_bus('raw', RAW_BITS))} raw_valid v(xcore.hold)
+save vdd {' '.join(_bus('raw', RAW_BITS))} raw_valid v(xcore.hold){' i(vdd)' if c.power else ''}
 tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p uic
 meas tran held find v(xcore.hold) at={c.release_ns + 5:.3f}n
 meas tran valid find v(raw_valid) at={read_ns:.3f}n
@@ -189,6 +193,10 @@ def operating_point_deck(c, header, netlist, root, source, selects, core_ports):
     bus = ""
     if c.tap >= 0:
         bus = f"vbus bus_source 0 {tap_voltage(max(c.tap - 1, 0)):.6f}\nrbus bus_source xcore.cal_bus 100"
+    # The tracking switch's boost capacitor has no DC path, so a source holds it at its charged value;
+    # the transient starts from this state without the source.
+    switch = "x2" if c.tap >= 0 else "x1"
+    boost = f"vboost xcore.xsamp.{switch}.top xcore.xsamp.{switch}.bottom {{{BOOST:.2f}*vdd}}"
     vdd = "{vdd}"
     return f"""operating point {c.name}
 .include {header}
@@ -207,6 +215,7 @@ vphis phis_req 0 {vdd}
 venable count_enable 0 {vdd}
 vclear count_clear 0 {vdd}
 {bus}
+{boost}
 xcore {_wrap(core_ports)} elkvco_core
 .control
 set num_threads=1

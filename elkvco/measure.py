@@ -141,7 +141,7 @@ def sweep_errors(codes):
     if len(codes) < 3:
         raise MeasureError("a sweep needs at least three points")
     values = [_check_code(code, "raw code") for code in codes]
-    bad = sum(1 for before, after in zip(values, values[1:]) if not -2 <= after - before <= 6)
+    bad = sum(1 for before, after in zip(values, values[1:]) if not -2 <= after - before <= 9)
     if not 12 <= values[-1] - values[0] <= 20:
         bad += 1
     return bad

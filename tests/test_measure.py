@@ -184,3 +184,9 @@ def test_sweep_that_misses_a_period_is_an_error():
     assert measure.sweep_errors([500 + k // 2 for k in range(17)]) == 1
     with pytest.raises(measure.MeasureError):
         measure.sweep_errors([1, 2])
+
+
+def test_four_point_sweep():
+    assert measure.sweep_errors([500, 504, 508, 512, 516]) == 0
+    assert measure.sweep_errors([500, 504, 524, 512, 516]) == 2
+    assert measure.sweep_errors([500, 504, 492, 512, 516]) == 2

@@ -16,8 +16,9 @@ fine quantizer on a running ring, all 16 positions
 .param lead=0
 .param first={start + 0.5 * step - aperture - lead}
 
-* SUPPLY
+* SUPPLIES
 Vdd vdd 0 {vdd}
+Vdrive vdrive 0 {vdd}
 Vss vss 0 0
 * Carries the sampling delay into the control script, in ps
 Vaperture aperture_ps 0 {aperture * 1e12}
@@ -58,7 +59,7 @@ Reven8 even8_source ph16 300
 
 * PHIBUF DRIVER
 Vphi phibuf_n 0 PULSE({vdd} 0 {first - 40p} 100p 100p 1n {spacing})
-XMdp phibuf phibuf_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdp phibuf phibuf_n vdrive vdrive sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdn phibuf phibuf_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 Xdut ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 phibuf
@@ -76,7 +77,7 @@ Cq7 fq7 0 5f
 
 .control
 set num_threads=1
-save v(phibuf) v(vdd) v(aperture_ps) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ph16) v(fq0) v(fq1) v(fq2) v(fq3) v(fq4) v(fq5) v(fq6) v(fq7)
+save v(phibuf) v(vdd) i(vdd) v(aperture_ps) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ph16) v(fq0) v(fq1) v(fq2) v(fq3) v(fq4) v(fq5) v(fq6) v(fq7)
 let errors = 0
 let invalid = 0
 let pulse = 0
@@ -184,6 +185,15 @@ foreach rate 1.3g 0.2g
     end
   end
 end
+
+* SUPPLY CHARGE OF ONE SAMPLE
+meas tran first_pulse WHEN v(phibuf)=0.5*supply RISE=2
+meas tran next_pulse WHEN v(phibuf)=0.5*supply RISE=3
+let window_start = first_pulse - 0.3n
+let window_end = next_pulse - 0.3n
+meas tran average AVG i(vdd) FROM=$&window_start TO=$&window_end
+let microamps = -average * (next_pulse - first_pulse) * 1e7 * 1e6
+echo "quantizer_current_10msps_ua = $&microamps"
 echo "quantizer_errors = $&errors"
 echo "quantizer_invalid = $&invalid"
 .endc
