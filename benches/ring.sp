@@ -27,7 +27,7 @@ set num_threads=1
 save v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ph16)
 * bottom, middle and top of the range, each held value less the 0.21 V shift
 alter vsrc dc=0.55
-tran 5p 82.2n 0 5p
+tran 10p 82.2n 0 10p
 let d1 = v(ph1) - v(ph2)
 let d2 = v(ph3) - v(ph4)
 let d3 = v(ph5) - v(ph6)
@@ -39,7 +39,7 @@ let d8 = v(ph15) - v(ph16)
 wrdata ring_0.txt d1 d2 d3 d4 d5 d6 d7 d8
 
 alter vsrc dc=0.85
-tran 5p 82.2n 0 5p
+tran 10p 82.2n 0 10p
 let d1 = v(ph1) - v(ph2)
 let d2 = v(ph3) - v(ph4)
 let d3 = v(ph5) - v(ph6)
@@ -51,7 +51,7 @@ let d8 = v(ph15) - v(ph16)
 wrdata ring_1.txt d1 d2 d3 d4 d5 d6 d7 d8
 
 alter vsrc dc=1.15
-tran 5p 82.2n 0 5p
+tran 10p 82.2n 0 10p
 let d1 = v(ph1) - v(ph2)
 let d2 = v(ph3) - v(ph4)
 let d3 = v(ph5) - v(ph6)
