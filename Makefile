@@ -6,7 +6,7 @@ SYMBOLS := $(wildcard cells/*.sym)
 RTL := rtl/elkvco_sequencer.sv rtl/elkvco_decode.sv rtl/elkvco_cosim.sv
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlist rtl test typ corners mc core model signoff blocks clean
+.PHONY: all netlist rtl test typ corners alignment mc core model signoff blocks clean
 
 all: netlist rtl
 
@@ -41,6 +41,11 @@ corners: all
 	for corner in ss ff; do \
 	  $(SIGNOFF) sim $(CONFIG) convert --corner $$corner || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) step --corner $$corner || exit 1; \
+	done
+
+alignment: all
+	for corner in tt ss ff; do \
+	  $(SIGNOFF) sim benches/sweeps.toml alignment --corner $$corner --out build/signoff/alignment_$$corner || exit 1; \
 	done
 
 mc core model:

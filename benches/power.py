@@ -1,5 +1,4 @@
 import os
-import sys
 
 from elkvco import bench
 

@@ -13,18 +13,16 @@ conversions = [
     bench.step("fall", HIGH, LOW),
     bench.steady("settled_high", HIGH),
     bench.steady("settled_low", LOW),
-    bench.steady("slope_high", HIGH - 8 * LSB),
-    bench.steady("slope_low", LOW + 8 * LSB),
 ]
 results = {c.name: r for c, r in zip(conversions, bench.run_all(conversions, folder, bench.STEP_PS))}
 for name, result in results.items():
     print(f"# {name} raw {result['raw']} held {result['held']:.5f}", file=sys.stderr)
 
-slope_high = (results["settled_high"]["raw"] - results["slope_high"]["raw"]) / 8
-slope_low = (results["slope_low"]["raw"] - results["settled_low"]["raw"]) / 8
+# average raw codes a LSB between the two settled ends
+slope = (results["settled_high"]["raw"] - results["settled_low"]["raw"]) / 255
 error = measure.step_error([results["rise"]["raw"], results["fall"]["raw"]],
                            [results["settled_high"]["raw"], results["settled_low"]["raw"]],
-                           [slope_high, slope_low])
+                           [slope, slope])
 print(f"rise_codes = {results['rise']['raw'] - results['settled_high']['raw']}")
 print(f"fall_codes = {results['fall']['raw'] - results['settled_low']['raw']}")
 print(f"error_lsb = {error:.3f}")

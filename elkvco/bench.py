@@ -1,4 +1,5 @@
 """One ngspice transient a conversion of the whole converter, with the logic inside through d_cosim."""
+import fcntl
 import os
 import re
 import subprocess
@@ -78,6 +79,29 @@ def _wrap(words, width=100):
     return "\n".join(lines)
 
 
+def _surroundings(c, header, netlist, root, source, selects):
+    """Models, cells, supply, reference, input and calibration controls, common to both passes."""
+    vdd = "{vdd}"
+    return f""".include {header}
+.include {netlist}
+.include {root}/spice/elkvco_core.spice
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vrefp vrefp_source 0 {VREFP}
+rrefp vrefp_source vrefp 1
+vrefn vrefn_source 0 {VREFN}
+rrefn vrefn_source vrefn 1
+
+* INPUT THROUGH THE SOURCE RESISTANCE
+{source}
+rsource vsrc vin {SOURCE_OHMS}
+
+* CALIBRATION CONTROLS
+vcal cal 0 {vdd if c.tap >= 0 else 0}
+{chr(10).join(selects)}"""
+
+
 def deck(conversion, step_ps, header, netlist, root, initial=None):
     """The ngspice deck of one conversion.
 
@@ -89,7 +113,6 @@ def deck(conversion, step_ps, header, netlist, root, initial=None):
     c = conversion
     stop_ns = c.release_ns + COUNT_NS + c.stretch_ns + CLOCK_NS / 2 + 0.6
     read_ns = stop_ns - 0.1
-    calibrating = c.tap >= 0
     vdd = "{vdd}"
 
     if c.before is None:
@@ -123,24 +146,7 @@ def deck(conversion, step_ps, header, netlist, root, initial=None):
         power_lines = ("meas tran supply avg i(vdd) from=0 to=100n\n"
                        "echo \"result_supply = $&supply\"\n")
     return f"""conversion {c.name}
-.include {header}
-.include {netlist}
-.include {root}/spice/elkvco_core.spice
-
-* SUPPLY AND REFERENCE
-vdd vdd 0 {vdd}
-vrefp vrefp_source 0 {VREFP}
-rrefp vrefp_source vrefp 1
-vrefn vrefn_source 0 {VREFN}
-rrefn vrefn_source vrefn 1
-
-* INPUT THROUGH THE SOURCE RESISTANCE
-{source}
-rsource vsrc vin {SOURCE_OHMS}
-
-* CALIBRATION CONTROLS
-vcal cal 0 {vdd if calibrating else 0}
-{chr(10).join(selects)}
+{_surroundings(c, header, netlist, root, source, selects)}
 
 * CLOCK AND RESET
 vclk clk 0 pwl({_wrap(clock_edges(c))})
@@ -199,18 +205,7 @@ def operating_point_deck(c, header, netlist, root, source, selects, core_ports):
     boost = f"vboost xcore.xsamp.{switch}.top xcore.xsamp.{switch}.bottom {{{BOOST:.2f}*vdd}}"
     vdd = "{vdd}"
     return f"""operating point {c.name}
-.include {header}
-.include {netlist}
-.include {root}/spice/elkvco_core.spice
-vdd vdd 0 {vdd}
-vrefp vrefp_source 0 {VREFP}
-rrefp vrefp_source vrefp 1
-vrefn vrefn_source 0 {VREFN}
-rrefn vrefn_source vrefn 1
-{source}
-rsource vsrc vin {SOURCE_OHMS}
-vcal cal 0 {vdd if c.tap >= 0 else 0}
-{chr(10).join(selects)}
+{_surroundings(c, header, netlist, root, source, selects)}
 vphis phis_req 0 {vdd}
 venable count_enable 0 {vdd}
 vclear count_clear 0 {vdd}
@@ -251,7 +246,33 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 RESULT = re.compile(r"^result_(\w+) = (\S+)\s*$")
 
 
+def _slot(root):
+    """Hold one of cpu_count lock files under build/, so that every bench of a run shares the cores.
+
+    Each conversion needs about 0.85 GB, and signoff runs all benches and corners at once.
+    """
+    slots = Path(root) / "build" / "ngspice_slots"
+    slots.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(os.cpu_count()):
+            handle = open(slots / f"{index}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except OSError:
+                handle.close()
+        time.sleep(0.5)
+
+
 def run_one(conversion, folder, step_ps, header, netlist, root, timeout_s):
+    slot = _slot(root)
+    try:
+        return _run_one(conversion, folder, step_ps, header, netlist, root, timeout_s)
+    finally:
+        slot.close()
+
+
+def _run_one(conversion, folder, step_ps, header, netlist, root, timeout_s):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
