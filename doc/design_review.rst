@@ -43,9 +43,11 @@ it. Where a test does not exist yet, the row says so.
      - Sampling at P = 4 or 12 on the fastest ring: the counter choice has four steps of margin.
      - serious
      - The counter gate is cut by a replica of the PHIBUF path (9 to 21 ps after PHIBUF in the
-       ``timing_driver`` deck).
-     - ``alignment`` bench: the sampling instant swept over one ring period at both ends of the
-       range, with its own row ``alignment``.
+       ``timing_driver`` deck). The ``readout_buffer`` and ``readout_stop`` decks show that the
+       gate must fall 279 to 352 ps after PHIBUF to match the latch decision, so the replica still
+       lacks about 0.3 ns of delay: three steps at tt and up to six at ff on the fastest ring.
+     - ``alignment`` sweep (``make alignment``): 0 decode errors at tt. Not run at ss and ff, and
+       not in CI; the skew above makes ff the corner to watch.
    * - D5
      - count_b takes a runt when its enable opens at release with ph2 high.
      - serious

@@ -75,3 +75,12 @@ source and moves the knee down.
 
 The ring draws about 290 uA at the top of the range at tt (0.52 mW), more than the 0.30 mW first
 budgeted, because the devices were widened to raise the knee (see doc/failures/ring_speed.rst).
+
+Readout loads and power
+-----------------------
+
+The readout block decks put about 0.8 fF of buffer input and 2 fF of wire on every phase, and 5 fF
+more on ph1 and ph2 for the counters, close to the 3 fF estimate used above. The two counters and
+their clock shifters draw 319 uA at 1 GHz at tt (``readout_count`` deck), about three times the
+first budget, but the whole converter still draws at most 0.94 mW while converting at tt (``power``
+bench, top of the range).

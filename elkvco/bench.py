@@ -155,7 +155,7 @@ vrst rst_n 0 pwl(0 0 0.4n 0 0.5n {vdd})
 * LOGIC
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
-.model logic d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/elkvco_cosim"] delay=10p
+.model logic d_cosim simulation="ivlng" sim_args=["logic_model"] delay=10p
 ain {_wrap(['[' + analog_in[0]] + analog_in[1:-1] + [analog_in[-1] + ']'])}
 + {_wrap(['[' + digital_in[0]] + digital_in[1:-1] + [digital_in[-1] + ']'])} to_logic
 alogic {_wrap(['[' + to_logic[0]] + to_logic[1:-1] + [to_logic[-1] + ']'])}
@@ -276,6 +276,11 @@ def _run_one(conversion, folder, step_ps, header, netlist, root, timeout_s):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
+    # ngspice lowers the case of the .model line, so the compiled logic is reached by a link whose
+    # name is lower case, in the run folder
+    link = folder / "logic_model"
+    if not link.exists():
+        link.symlink_to(Path(root) / "build" / "rtl" / "elkvco_cosim")
     wall = time.time()
     (folder / "op.sp").write_text(deck(conversion, step_ps, header, netlist, root))
     with open(folder / "op.log", "w") as log:

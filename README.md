@@ -61,7 +61,14 @@ CI does: a clean build, the tests, and `signoff run` on every configuration in `
 
 ## Simulation time
 
-SIM_TIME
+Each conversion is one ngspice transient of the whole converter (about 1,060 MOSFETs), started
+from a solved operating point near the end of track, at a largest step of 20 ps with the KLU solver.
+A convergence check repeats the fastest conversion at 10 ps at every corner. One conversion takes
+about 116 s of CPU on a quiet core and about 3.5 minutes while all eight cores are busy
+(the machine's memory bandwidth, not its cores, then limits it). All benches of a run share the
+cores through lock-file slots in `build/ngspice_slots`, one ngspice process a slot.
+
+CI_TIME
 
 ## Layout of the project
 
