@@ -94,7 +94,9 @@ it. Where a test does not exist yet, the row says so.
      - Only the break links carry a gate, so two of 16 steps are longer.
      - minor
      - Every inverter carries the same enable devices.
-     - ``ring`` bench, ``ring.step_spread_pct``. The DNL row needs the model.
+     - ``ring`` bench, ``ring.step_spread_pct``: 27 to 53% at tt and 29 to 43% at ff, so the steps
+       are still unequal for another reason (rise against fall, or the twist). The DNL row needs
+       the model.
    * - D13
      - Track starts before the latches close and moves the code by 0.4 raw codes.
      - minor

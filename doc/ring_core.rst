@@ -84,3 +84,14 @@ more on ph1 and ph2 for the counters, close to the 3 fF estimate used above. The
 their clock shifters draw 319 uA at 1 GHz at tt (``readout_count`` deck), about three times the
 first budget, but the whole converter still draws at most 0.94 mW while converting at tt (``power``
 bench, top of the range).
+
+Start-up and step spread
+------------------------
+
+The ``ring`` bench releases the ring core from reset with its real fine quantizer and counters as
+loads, at tail gate voltages of 0.55, 0.85 and 1.15 V. In a CI run on a clean clone it found no
+step out of ring order at tt or ff, so the ring launches in its fundamental mode. The 16 step times
+are far from equal: the spread of their means is 27 to 28% in the middle and at the top at tt, 29
+to 30% at ff, and 43 to 53% at the bottom. The pattern repeats every 16 raw codes, inside a
+segment, so calibration does not remove it; its effect on DNL waits for the model. At ss the bottom
+run gives less than one steady period and the post script stops without a figure.

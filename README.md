@@ -27,7 +27,17 @@ input with no memory of the sample before. The converter calibrates itself at st
 Figures come from the transistor-level schematic (estimated wire loads, no layout yet) unless a row
 says otherwise. The run that made each figure is named beside it.
 
-RESULTS_TABLE
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| Power while converting, tt, worst of bottom, middle, top | at most 1.5 mW | 0.94 mW (top), 0.59 mW (middle), 0.28 mW (bottom) | `signoff sim signoff/elkvco.toml power --corner tt`, schematic |
+| First conversion after a full-scale step, tt | within 1 LSB | 0 raw codes off, rising and falling | `signoff sim ... step --corner tt`, schematic (before the slope conversions were dropped) |
+| Raw span, 0.75 to 1.35 V, tt | | 60 to 845 raw codes (3.1 raw codes a LSB) | same step run |
+| Ring start from reset, bottom, middle and top | 0 steps out of order | 0 at tt and ff; no figure at ss | `ring` bench in a CI run on a clean clone (ring bench alone) |
+| Spread of the 16 step times | (not a limit) | 27 to 53% at tt, 29 to 43% at ff | same ring run |
+| Decode errors over one ring period, both ends, tt | 0 (project row) | 0 | `signoff sim ... alignment --corner tt` |
+| Tail gate shift s | | 0.21 to 0.22 V | `input_linearity` block deck |
+| Taps, order, INL and segments on the whole converter | see `signoff/pending` | not yet measured after the calibration-path fix | the CI run of this revision |
+
 
 The figures that are not met, and every part of the specification that is not built yet, are listed
 in `signoff/pending`, which CI prints.
@@ -68,7 +78,11 @@ about 116 s of CPU on a quiet core and about 3.5 minutes while all eight cores a
 (the machine's memory bandwidth, not its cores, then limits it). All benches of a run share the
 cores through lock-file slots in `build/ngspice_slots`, one ngspice process a slot.
 
-CI_TIME
+The whole `.ci/run` of this revision converts about 153 times (65 at tt and the 33 taps at ss and at
+ff, each set with one step check at 10 ps, four step conversions at each corner and three power
+conversions at tt), which we estimate at about 70 minutes on 8 cores, over the 30-minute aim. That estimate is
+not yet a measured run: an earlier run was stopped after it showed a path fault (doc/failures), and
+the run of this revision had not finished when these figures were written.
 
 ## Layout of the project
 
