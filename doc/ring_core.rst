@@ -68,7 +68,9 @@ We keep the shift s at 0.20 V, so the tail gate spans 0.55 to 1.15 V over the in
 this puts the whole range on a slope of at least 0.91 GHz/V (22 codes a segment) with the ring
 between about 0.06 and 0.72 GHz. At ss cold the same span reaches into the knee at the top (about 16
 codes in the last segment) and into weak inversion at the bottom, so the segment row is expected to
-be marginal or missed there; the whole-converter runs decide it. Moving s does not help at ss,
+be marginal or missed there. The first whole-converter run at ss (taps only, in a CI run on a clean
+clone) gave 5 raw codes in the lowest segment and a raw span of 664 codes, so the row is missed at
+ss by a wide margin at the bottom of the range. Moving s does not help at ss,
 because the usable span there (about 0.55 V between weak inversion and the knee) is narrower than
 the 0.60 V input range. The degeneration is kept light, because a heavier resistor lifts the tail
 source and moves the knee down.
