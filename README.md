@@ -29,14 +29,17 @@ says otherwise. The run that made each figure is named beside it.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Power while converting, tt, worst of bottom, middle, top | at most 1.5 mW | 0.94 mW (top), 0.59 mW (middle), 0.28 mW (bottom) | `signoff sim signoff/elkvco.toml power --corner tt`, schematic |
-| First conversion after a full-scale step, tt | within 1 LSB | 0 raw codes off, rising and falling | `signoff sim ... step --corner tt`, schematic (before the slope conversions were dropped) |
+| Power while converting, tt, worst of bottom, middle, top | at most 1.5 mW | 0.94 mW (top), 0.59 mW (middle), 0.28 mW (bottom) | CI run on a clean clone, schematic |
+| First conversion after a full-scale step | within 1 LSB | 0 LSB at tt, ss and ff | CI run on a clean clone (`.ci/run`), schematic |
 | Raw span, 0.75 to 1.35 V, tt | | 60 to 845 raw codes (3.1 raw codes a LSB) | same step run |
 | Ring start from reset, bottom, middle and top | 0 steps out of order | 0 at tt and ff; no figure at ss | `ring` bench in a CI run on a clean clone (ring bench alone) |
 | Spread of the 16 step times | (not a limit) | 27 to 53% at tt, 29 to 43% at ff | same ring run |
 | Decode errors over one ring period, both ends, tt | 0 (project row) | 0 | `signoff sim ... alignment --corner tt` |
 | Tail gate shift s | | 0.21 to 0.22 V | `input_linearity` block deck |
-| Taps, order, INL and segments on the whole converter | see `signoff/pending` | not yet measured after the calibration-path fix | the CI run of this revision |
+| Conversions out of order, 33 taps and 32 midpoints, tt | 0 | 0 | CI run on a clean clone, schematic |
+| INL at the 32 midpoints after calibration, tt | within 1.0 LSB (extracted core) | 1.65 LSB, unmet: midpoints read low against the calibration path | same CI run |
+| Fewest raw codes in a segment | at least 16 (extracted core) | 17 at tt, 23 at ff, 5 at ss (unmet) | same CI run (taps only at ss and ff) |
+| Raw INL and DNL before calibration, tt | | 6.5 LSB and 2.5 LSB | same CI run |
 
 
 The figures that are not met, and every part of the specification that is not built yet, are listed
@@ -74,15 +77,14 @@ CI does: a clean build, the tests, and `signoff run` on every configuration in `
 Each conversion is one ngspice transient of the whole converter (about 1,060 MOSFETs), started
 from a solved operating point near the end of track, at a largest step of 20 ps with the KLU solver.
 A convergence check repeats the fastest conversion at 10 ps at every corner. One conversion takes
-about 116 s of CPU on a quiet core and about 3.5 minutes while all eight cores are busy
-(the machine's memory bandwidth, not its cores, then limits it). All benches of a run share the
+about 100 to 116 s on a quiet core. All benches of a run share the
 cores through lock-file slots in `build/ngspice_slots`, one ngspice process a slot.
 
-The whole `.ci/run` of this revision converts about 153 times (65 at tt and the 33 taps at ss and at
-ff, each set with one step check at 10 ps, four step conversions at each corner and three power
-conversions at tt), which we estimate at about 70 minutes on 8 cores, over the 30-minute aim. That estimate is
-not yet a measured run: an earlier run was stopped after it showed a path fault (doc/failures), and
-the run of this revision had not finished when these figures were written.
+The whole `.ci/run` converts about 153 times (65 at tt and the 33 taps at ss and at ff, each set with
+one step check at 10 ps, four step conversions at each corner and three power conversions at tt).
+On 8 cores it took 2079 s (35 minutes), just over the 30-minute aim, with 94.7 s of wall time a
+conversion at tt. The midpoints at ss and ff (`make corners`) and the alignment sweep
+(`make alignment`) run outside CI.
 
 ## Layout of the project
 
