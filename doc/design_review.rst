@@ -68,7 +68,8 @@ it. Where a test does not exist yet, the row says so.
      - Conversions start from an operating point near the end of track (taps from the previous
        tap); one ngspice process and folder a conversion, all cores busy; the step is chosen by a
        convergence check; the overrun is stated in the README.
-     - The README records the CPU time of one conversion and of the whole run.
+     - The README records 94.7 s a conversion at tt and 2079 s for the whole CI run on a clean
+       clone; alignment and the midpoints at ss and ff run outside CI.
    * - D8
      - The model's count window differs from the transistors' by the release and PHIBUF delays.
      - serious
