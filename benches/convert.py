@@ -3,47 +3,38 @@ import sys
 
 from elkvco import bench, measure
 
+PATH_TAPS = (1, 16, 31)
+
 folder = os.environ["SIGNOFF_DIR"]
 taps = [bench.tap(k) for k in range(33)]
+mids = [bench.midpoint(k) for k in range(32)]
+through_vin = [bench.steady(f"vin{k:02d}", bench.tap_voltage(k)) for k in PATH_TAPS]
 
-# At ss and ff the taps alone run here, which keeps CI inside its time limit; the midpoints there,
-# and with them the order and INL figures, come from make corners.
-full = os.environ.get("SIGNOFF_CORNER") == "tt" or os.environ.get("ELKVCO_ALL_CORNERS") == "1"
-mids = [bench.midpoint(k) for k in range(32)] if full else []
-
-# STEP CHOICE
-# Every conversion runs at 20 ps; the fastest one is repeated at 10 ps and the whole set at 10 ps
-# when the two disagree by more than one raw code.
-check = bench.midpoint(31) if full else bench.tap(32)
+# STEP CHECK
+# The top midpoint, the fastest ring, runs again at half the step.
+check = bench.midpoint(31)
 check.name = "check10"
-check.step_ps = 10
-results = bench.run_all(taps + mids + [check], os.path.join(folder, "s20"), bench.STEP_PS)
-step_ps = bench.STEP_PS
-print(f"step_check_codes = {results[-1]['raw'] - results[-2]['raw']}")
-if abs(results[-1]["raw"] - results[-2]["raw"]) > 1:
-    step_ps = 10
-    results = bench.run_all(taps + mids, os.path.join(folder, "s10"), step_ps)
-count = len(taps) + len(mids)
-tap_codes = [r["raw"] for r in results[:33]]
-mid_codes = [r["raw"] for r in results[33:count]]
+check.step_ps = bench.STEP_PS // 2
 
-for conversion, result in zip(taps + mids, results[:count]):
-    print(f"# {conversion.name} raw {result['raw']} held {result['held']:.5f} seconds {result['seconds']:.0f}",
-          file=sys.stderr)
+runs = taps + mids + through_vin + [check]
+results = bench.run_all(runs, os.path.join(folder, "runs"), bench.STEP_PS)
+for conversion, result in zip(runs, results):
+    print(f"# {conversion.name} raw {result['raw']} held {result['held']:.5f} "
+          f"cpu {result.get('cpu_s', float('nan')):.0f} s", file=sys.stderr)
+tap_codes = [r["raw"] for r in results[:33]]
+mid_codes = [r["raw"] for r in results[33:65]]
+vin_codes = [r["raw"] for r in results[65:68]]
 
 # FIGURES
-if full:
-    in_order = [code for pair in zip(tap_codes, mid_codes) for code in pair] + [tap_codes[-1]]
-    print(f"misordered = {measure.misordered(in_order)}")
-print(f"segment_min_codes = {min(measure.segment_codes(tap_codes))}")
+in_order = [code for pair in zip(tap_codes, mid_codes) for code in pair] + [tap_codes[-1]]
+print(f"misordered = {measure.misordered(in_order)}")
+segments = measure.segment_codes(tap_codes)
+print(f"segment_min_codes = {min(segments)}")
 print(f"raw_span_codes = {tap_codes[-1] - tap_codes[0]}")
-print(f"step_ps = {step_ps}")
-print(f"seconds_per_conversion = {sum(r['seconds'] for r in results[:count]) / count:.1f}")
-try:
-    inl, dnl = measure.raw_linearity(tap_codes)
-    print(f"raw_inl_lsb = {abs(measure.worst(inl)):.3f}")
-    print(f"raw_dnl_lsb = {abs(measure.worst(dnl)):.3f}")
-    if full:
-        print(f"inl_max_lsb = {abs(measure.worst(measure.inl_midpoints(tap_codes, mid_codes))):.3f}")
-except measure.MeasureError as error:
-    print(f"no INL: {error}", file=sys.stderr)
+print(f"step_check_codes = {results[-1]['raw'] - results[63]['raw']}")
+print(f"cpu_per_conversion_s = {sum(r['cpu_s'] for r in results[:65]) / 65:.1f}")
+print(f"path_offset_lsb = {measure.worst(measure.path_offsets(tap_codes, PATH_TAPS, vin_codes)):.3f}")
+inl, dnl = measure.raw_linearity(tap_codes)
+print(f"raw_inl_lsb = {abs(measure.worst(inl)):.3f}")
+print(f"raw_dnl_lsb = {abs(measure.worst(dnl)):.3f}")
+print(f"inl_max_lsb = {abs(measure.worst(measure.inl_midpoints(tap_codes, mid_codes))):.3f}")

@@ -25,8 +25,8 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 .control
 set num_threads=1
 save v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ph16)
-* bottom, middle and top of the range, each held value less the 0.21 V shift
-alter vsrc dc=0.55
+* held tail gate at the bottom, middle and top of the range (0.7 vin + 0.125 V)
+alter vsrc dc=0.65
 tran 10p 82.2n 0 10p
 let d1 = v(ph1) - v(ph2)
 let d2 = v(ph3) - v(ph4)
@@ -38,7 +38,7 @@ let d7 = v(ph13) - v(ph14)
 let d8 = v(ph15) - v(ph16)
 wrdata ring_0.txt d1 d2 d3 d4 d5 d6 d7 d8
 
-alter vsrc dc=0.85
+alter vsrc dc=0.86
 tran 10p 82.2n 0 10p
 let d1 = v(ph1) - v(ph2)
 let d2 = v(ph3) - v(ph4)
@@ -50,7 +50,7 @@ let d7 = v(ph13) - v(ph14)
 let d8 = v(ph15) - v(ph16)
 wrdata ring_1.txt d1 d2 d3 d4 d5 d6 d7 d8
 
-alter vsrc dc=1.15
+alter vsrc dc=1.07
 tran 10p 82.2n 0 10p
 let d1 = v(ph1) - v(ph2)
 let d2 = v(ph3) - v(ph4)

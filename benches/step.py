@@ -13,16 +13,21 @@ conversions = [
     bench.step("fall", HIGH, LOW),
     bench.steady("settled_high", HIGH),
     bench.steady("settled_low", LOW),
+    bench.steady("inner_high", HIGH - 8 * LSB),
+    bench.steady("inner_low", LOW + 8 * LSB),
 ]
-results = {c.name: r for c, r in zip(conversions, bench.run_all(conversions, folder, bench.STEP_PS))}
-for name, result in results.items():
-    print(f"# {name} raw {result['raw']} held {result['held']:.5f}", file=sys.stderr)
+results = {c.name: r["raw"] for c, r in zip(conversions, bench.run_all(conversions, folder, bench.STEP_PS))}
+for name, raw in results.items():
+    print(f"# {name} raw {raw}", file=sys.stderr)
 
-# average raw codes a LSB between the two settled ends
-slope = (results["settled_high"]["raw"] - results["settled_low"]["raw"]) / 255
-error = measure.step_error([results["rise"]["raw"], results["fall"]["raw"]],
-                           [results["settled_high"]["raw"], results["settled_low"]["raw"]],
-                           [slope, slope])
-print(f"rise_codes = {results['rise']['raw'] - results['settled_high']['raw']}")
-print(f"fall_codes = {results['fall']['raw'] - results['settled_low']['raw']}")
+# LOCAL SLOPE ONE SEGMENT IN FROM EACH END
+slope_high = (results["settled_high"] - results["inner_high"]) / 8
+slope_low = (results["inner_low"] - results["settled_low"]) / 8
+error = measure.step_error([results["rise"], results["fall"]],
+                           [results["settled_high"], results["settled_low"]],
+                           [slope_high, slope_low])
+print(f"rise_codes = {results['rise'] - results['settled_high']}")
+print(f"fall_codes = {results['fall'] - results['settled_low']}")
+print(f"codes_per_lsb_high = {slope_high:.3f}")
+print(f"codes_per_lsb_low = {slope_low:.3f}")
 print(f"error_lsb = {error:.3f}")

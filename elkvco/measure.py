@@ -1,4 +1,3 @@
-"""Figures of the converter from its raw codes: decode, calibration table, INL, segments, step error."""
 import math
 
 TAPS = 33
@@ -15,31 +14,6 @@ def _check_code(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise MeasureError(f"{name} is not a finite number: {value!r}")
     return value
-
-
-# PHASE-FOLDING DECODE
-
-def position(fq):
-    """Phase position P (0..15) from the eight sampled odd phases, fq[0] = ph1."""
-    if len(fq) != 8 or any(bit not in (0, 1) for bit in fq):
-        raise MeasureError(f"fq must be eight bits, got {fq!r}")
-    count = sum(fq)
-    return 16 - count if fq[7] else count
-
-
-def decode(fq, count_a, count_b):
-    """Raw code 16 m + P, taking the counter that is far from its own edge."""
-    for value, name in ((count_a, "count_a"), (count_b, "count_b")):
-        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 128:
-            raise MeasureError(f"{name} must be a 7-bit count, got {value!r}")
-    p = position(fq)
-    if 5 <= p <= 12:
-        periods = (count_a - 1) % 128
-    elif p <= 4:
-        periods = count_b
-    else:
-        periods = (count_b - 1) % 128
-    return 16 * periods + p
 
 
 # CALIBRATION TABLE
@@ -145,3 +119,21 @@ def sweep_errors(codes):
     if not 12 <= values[-1] - values[0] <= 20:
         bad += 1
     return bad
+
+
+def path_offsets(tap_codes, taps, vin_codes):
+    """Held through the VIN path against the same voltage through its tap, in LSB at the local slope."""
+    values = [_check_code(code, f"tap {k}") for k, code in enumerate(tap_codes)]
+    if len(values) != TAPS:
+        raise MeasureError(f"need {TAPS} tap codes, got {len(values)}")
+    if len(taps) != len(vin_codes) or not taps:
+        raise MeasureError("each tap needs one conversion through the VIN path")
+    offsets = []
+    for k, code in zip(taps, vin_codes):
+        if not 1 <= k <= SEGMENTS - 1:
+            raise MeasureError(f"tap {k} has no segment on both sides")
+        per_lsb = (values[k + 1] - values[k - 1]) / (2 * LSB_PER_SEGMENT)
+        if per_lsb <= 0:
+            raise MeasureError(f"tap codes do not rise around tap {k}")
+        offsets.append((_check_code(code, "VIN code") - values[k]) / per_lsb)
+    return offsets

@@ -5,52 +5,8 @@ import pytest
 from elkvco import measure
 
 
-def ring_state(steps):
-    """fq, count_a, count_b of a ring released from reset after a number of phase steps."""
-    p = steps % 16
-    fq = [1 if i < p else 0 for i in range(8)] if p <= 8 else [0 if i < p - 8 else 1 for i in range(8)]
-    return fq, ((steps + 15) // 16) % 128, ((steps + 7) // 16) % 128
-
-
 def linear_table(start=100, per_segment=20):
     return [start + per_segment * k for k in range(33)]
-
-
-# DECODE
-
-def test_decode_recovers_every_step_count():
-    for steps in range(0, 1701):
-        assert measure.decode(*ring_state(steps)) == steps
-
-
-def test_decode_ignores_the_counter_near_its_edge():
-    for steps in range(1, 1701):
-        fq, count_a, count_b = ring_state(steps)
-        if 5 <= measure.position(fq) <= 12:
-            count_b = (count_b + 1) % 128
-        else:
-            count_a = (count_a + 1) % 128
-        assert measure.decode(fq, count_a, count_b) == steps
-
-
-def test_position_reads_both_halves():
-    assert measure.position([1, 1, 1, 0, 0, 0, 0, 0]) == 3
-    assert measure.position([0, 0, 0, 1, 1, 1, 1, 1]) == 11
-    assert measure.position([0, 0, 0, 0, 0, 1, 1, 1]) == 13
-    assert measure.position([1] * 8) == 8
-    assert measure.position([0] * 8) == 0
-
-
-@pytest.mark.parametrize("fq, count_a, count_b", [
-    ([1, 1, 0], 1, 0),
-    ([1, 1, 1, 1, 2, 0, 0, 0], 1, 0),
-    ([1, 1, 1, 1, 0, 0, 0, 0], 128, 0),
-    ([1, 1, 1, 1, 0, 0, 0, 0], 1, -1),
-    ([1, 1, 1, 1, 0, 0, 0, 0], 1.0, 0),
-])
-def test_decode_refuses_garbled_input(fq, count_a, count_b):
-    with pytest.raises(measure.MeasureError):
-        measure.decode(fq, count_a, count_b)
 
 
 # INTERPOLATION AND INL
@@ -95,6 +51,14 @@ def test_inl_sign_and_worst_in_both_orders():
     mids[3] += 0.3 * 20 / 8
     mids[20] -= 0.6 * 20 / 8
     assert measure.worst(measure.inl_midpoints(taps, mids)) == pytest.approx(-0.6)
+
+
+def test_worst_keeps_a_positive_worst_in_both_orders():
+    assert measure.worst([0.2, -0.5, 0.9]) == pytest.approx(0.9)
+    assert measure.worst([0.9, -0.5, 0.2]) == pytest.approx(0.9)
+    assert measure.worst([-0.9, 0.5]) == pytest.approx(-0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
 
 
 def test_inl_refuses_a_table_that_does_not_rise():
@@ -152,6 +116,12 @@ def test_step_error_in_lsb():
     assert measure.step_error([100, 494], [100, 500], [3.0, 6.0]) == pytest.approx(1.0)
 
 
+def test_step_error_takes_each_end_at_its_own_slope():
+    assert measure.step_error([106, 500], [100, 500], [2.0, 6.0]) == pytest.approx(3.0)
+    assert measure.step_error([100, 506], [100, 500], [2.0, 6.0]) == pytest.approx(1.0)
+    assert measure.step_error([100, 506], [100, 500], [6.0, 2.0]) == pytest.approx(3.0)
+
+
 def test_step_error_refuses_bad_input():
     with pytest.raises(measure.MeasureError):
         measure.step_error([1], [1, 2], [3.0, 3.0])
@@ -190,3 +160,30 @@ def test_four_point_sweep():
     assert measure.sweep_errors([500, 504, 508, 512, 516]) == 0
     assert measure.sweep_errors([500, 504, 524, 512, 516]) == 2
     assert measure.sweep_errors([500, 504, 492, 512, 516]) == 2
+
+
+# PATH OFFSET
+
+def test_path_offset_in_lsb_with_its_sign():
+    taps = linear_table()
+    offsets = measure.path_offsets(taps, [1, 16, 31], [taps[1] + 5, taps[16], taps[31] - 10])
+    assert offsets == pytest.approx([2.0, 0.0, -4.0])
+    assert measure.worst(offsets) == pytest.approx(-4.0)
+
+
+def test_path_offset_uses_the_local_slope():
+    taps = [100 + 20 * k for k in range(17)] + [420 + 40 * (k - 16) for k in range(17, 33)]
+    assert measure.path_offsets(taps, [16], [taps[16] + 15]) == pytest.approx([4.0])
+
+
+@pytest.mark.parametrize("taps, points, codes", [
+    (linear_table()[:32], [1], [120]),
+    (linear_table(), [1, 16], [120]),
+    (linear_table(), [0], [100]),
+    (linear_table(), [32], [740]),
+    (linear_table(), [16], [None]),
+    (linear_table()[::-1], [16], [420]),
+])
+def test_path_offset_refuses_missing_or_garbled_input(taps, points, codes):
+    with pytest.raises(measure.MeasureError):
+        measure.path_offsets(taps, points, codes)

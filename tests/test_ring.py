@@ -57,6 +57,15 @@ def test_long_step_gives_its_spread():
     assert ring.step_spread(ring.events(*ring_waves(stretch=0.1))) == pytest.approx(0.1 / (1 + 0.1 / 16), rel=0.05)
 
 
+def test_first_period_is_left_out_of_the_spread():
+    # the first step after release is half as long again as the rest
+    found = ring.events(*ring_waves())
+    step = found[1][0] - found[0][0]
+    launch = [(t + (0.5 * step if i > 0 else 0.0), index) for i, (t, index) in enumerate(found)]
+    assert ring.step_spread(launch) == pytest.approx(0.0, abs=0.02)
+    assert ring.step_spread(launch, skip=0) > 0.05
+
+
 def test_garbled_waveforms_fail(tmp_path):
     with pytest.raises(MeasureError):
         ring.crossings([0.0, 1.0], [1.0])
