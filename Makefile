@@ -6,7 +6,7 @@ SYMBOLS := $(wildcard cells/*.sym)
 RTL := rtl/elkvco_sequencer.sv rtl/elkvco_decode.sv rtl/elkvco_cosim.sv
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlist rtl test typ corners alignment mc core model signoff blocks clean
+.PHONY: all netlist rtl test typ corners convergence mc core model signoff blocks clean
 
 all: netlist rtl
 
@@ -39,16 +39,22 @@ typ: all
 
 corners: all
 	for corner in ss ff; do \
-	  ELKVCO_ALL_CORNERS=1 $(SIGNOFF) sim $(CONFIG) convert --corner $$corner || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) convert --corner $$corner || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) step --corner $$corner || exit 1; \
 	done
 
-alignment: all
+convergence: all
 	for corner in tt ss ff; do \
-	  $(SIGNOFF) sim benches/sweeps.toml alignment --corner $$corner --out build/signoff/alignment_$$corner || exit 1; \
+	  $(SIGNOFF) sim benches/sweeps.toml convergence --corner $$corner --out build/signoff/convergence_$$corner || exit 1; \
 	done
 
-mc core model:
+mc: all
+	$(SIGNOFF) sim benches/mismatch.toml mismatch --corner ss --samples 10 --at temp=-40 -j 4 --out build/mc/ss_cold
+	$(SIGNOFF) sim benches/mismatch.toml mismatch --corner ss --samples 10 --at temp=125 -j 4 --out build/mc/ss_hot
+	$(SIGNOFF) sim benches/mismatch.toml mismatch --corner ff --samples 10 --at temp=-40 -j 4 --out build/mc/ff_cold
+	$(SIGNOFF) sim benches/mismatch.toml mismatch --corner ff --samples 10 --at temp=125 -j 4 --out build/mc/ff_hot
+
+core model:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

@@ -5,14 +5,15 @@ from dataclasses import replace
 from elkvco import bench
 
 REFERENCE_PS = 5
-CANDIDATES = (("step20", 20, ""), ("step20_bypass", 20, "bypass=1"), ("step40_bypass", 40, "bypass=1"))
+CANDIDATES = (("step10", 10, ""), ("step14", 14, ""), ("step20", 20, ""), ("step20_bypass", 20, "bypass=1"),
+              ("step30_bypass", 30, "bypass=1"))
 POINTS = (bench.midpoint(0), bench.midpoint(16), bench.midpoint(31))
 
 folder = os.environ["SIGNOFF_DIR"]
 runs = [replace(c, name=f"{c.name}_reference", step_ps=REFERENCE_PS) for c in POINTS]
 for label, step_ps, options in CANDIDATES:
     runs += [replace(c, name=f"{c.name}_{label}", step_ps=step_ps, options=options) for c in POINTS]
-results = bench.run_all(runs, folder, bench.STEP_PS)
+results = bench.run_all(runs, folder, REFERENCE_PS)
 for conversion, result in zip(runs, results):
     print(f"# {conversion.name} raw {result['raw']} cpu {result['cpu_s']:.0f} s", file=sys.stderr)
 

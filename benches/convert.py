@@ -10,14 +10,8 @@ taps = [bench.tap(k) for k in range(33)]
 mids = [bench.midpoint(k) for k in range(32)]
 through_vin = [bench.steady(f"vin{k:02d}", bench.tap_voltage(k)) for k in PATH_TAPS]
 
-# STEP CHECK
-# The top midpoint, the fastest ring, runs again at half the step.
-check = bench.midpoint(31)
-check.name = "check10"
-check.step_ps = bench.STEP_PS // 2
-
-runs = taps + mids + through_vin + [check]
-results = bench.run_all(runs, os.path.join(folder, "runs"), bench.STEP_PS)
+runs = taps + mids + through_vin
+results = bench.run_all(runs, os.path.join(folder, "runs"))
 for conversion, result in zip(runs, results):
     print(f"# {conversion.name} raw {result['raw']} held {result['held']:.5f} "
           f"cpu {result.get('cpu_s', float('nan')):.0f} s", file=sys.stderr)
@@ -31,7 +25,6 @@ print(f"misordered = {measure.misordered(in_order)}")
 segments = measure.segment_codes(tap_codes)
 print(f"segment_min_codes = {min(segments)}")
 print(f"raw_span_codes = {tap_codes[-1] - tap_codes[0]}")
-print(f"step_check_codes = {results[-1]['raw'] - results[63]['raw']}")
 print(f"cpu_per_conversion_s = {sum(r['cpu_s'] for r in results[:65]) / 65:.1f}")
 print(f"path_offset_lsb = {measure.worst(measure.path_offsets(tap_codes, PATH_TAPS, vin_codes)):.3f}")
 inl, dnl = measure.raw_linearity(tap_codes)

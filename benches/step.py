@@ -16,7 +16,7 @@ conversions = [
     bench.steady("inner_high", HIGH - 8 * LSB),
     bench.steady("inner_low", LOW + 8 * LSB),
 ]
-results = {c.name: r["raw"] for c, r in zip(conversions, bench.run_all(conversions, folder, bench.STEP_PS))}
+results = {c.name: r["raw"] for c, r in zip(conversions, bench.run_all(conversions, folder))}
 for name, raw in results.items():
     print(f"# {name} raw {raw}", file=sys.stderr)
 

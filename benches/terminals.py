@@ -22,7 +22,7 @@ conversions = [
     bench.step("fall", bench.VREFP, bench.VREFN),
 ]
 probe = terminals.control_lines(found, start_ns=1.0)
-results = bench.run_all(conversions, os.environ["SIGNOFF_DIR"], bench.STEP_PS, probe=probe)
+results = bench.run_all(conversions, os.environ["SIGNOFF_DIR"], probe=probe)
 
 worst = None
 for conversion, result in zip(conversions, results):

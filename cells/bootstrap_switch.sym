@@ -7,13 +7,17 @@ template="name=x1"
 V {}
 S {}
 E {}
+
 P 4 5 -80 -20 80 -20 80 80 -80 80 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=in dir=inout}
 L 4 -100 0 -80 0 {}
 T {in} -75 -6 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=out dir=inout}
-L 4 80 0 100 0 {}
+L 4 100 0 80 0 {}
 T {out} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=plate dir=inout}
+L 4 100 20 80 20 {}
+T {plate} 75 14 0 1 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=trk dir=in}
 L 4 -100 20 -80 20 {}
 T {trk} -75 14 0 0 0.2 0.2 {}

@@ -30,140 +30,140 @@ C {lab_pin.sym} 220 -550 0 1 {name=l15 lab=power_on}
 C {lab_pin.sym} 220 -490 0 1 {name=l16 lab=vss}
 T {drives the switch gate} 140 -475 0 0 0.15 0.15 {}
 T {POWER SWITCH} 360 -760 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -640 0 0 {name=M5 W=900 L=0.15 nf=90 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -640 0 0 {name=M5 W=3600 L=0.15 nf=360 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 -640 0 0 {name=l17 lab=power_on}
 C {lab_pin.sym} 420 -640 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 420 -670 0 1 {name=l19 lab=string_bottom}
 C {lab_pin.sym} 420 -610 0 1 {name=l20 lab=vrefn}
-T {2.6 ohm at ss, drop under 0.1 LSB} 340 -595 0 0 0.15 0.15 {}
+T {under 0.8 ohm at ss} 340 -595 0 0 0.15 0.15 {}
 T {Tap 0 is taken at the vrefn pin, so the switch drop never reaches it.} 340 -560 0 0 0.2 0.2 {}
 T {STRING} -40 -400 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R1 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R1 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 0 -330 0 1 {name=l21 lab=tap1}
 C {lab_pin.sym} 0 -270 0 1 {name=l22 lab=string_bottom}
 C {lab_pin.sym} -20 -300 0 0 {name=l23 lab=vss}
-T {250 ohm} -60 -255 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 120 -300 0 0 {name=R2 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+T {64 ohm, 2 kOhm string} -60 -255 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 120 -300 0 0 {name=R2 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 120 -330 0 1 {name=l24 lab=tap2}
 C {lab_pin.sym} 120 -270 0 1 {name=l25 lab=tap1}
 C {lab_pin.sym} 100 -300 0 0 {name=l26 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 240 -300 0 0 {name=R3 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 240 -300 0 0 {name=R3 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 240 -330 0 1 {name=l27 lab=tap3}
 C {lab_pin.sym} 240 -270 0 1 {name=l28 lab=tap2}
 C {lab_pin.sym} 220 -300 0 0 {name=l29 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 360 -300 0 0 {name=R4 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 360 -300 0 0 {name=R4 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 360 -330 0 1 {name=l30 lab=tap4}
 C {lab_pin.sym} 360 -270 0 1 {name=l31 lab=tap3}
 C {lab_pin.sym} 340 -300 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 480 -300 0 0 {name=R5 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 480 -300 0 0 {name=R5 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 480 -330 0 1 {name=l33 lab=tap5}
 C {lab_pin.sym} 480 -270 0 1 {name=l34 lab=tap4}
 C {lab_pin.sym} 460 -300 0 0 {name=l35 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=R6 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=R6 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 600 -330 0 1 {name=l36 lab=tap6}
 C {lab_pin.sym} 600 -270 0 1 {name=l37 lab=tap5}
 C {lab_pin.sym} 580 -300 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 -300 0 0 {name=R7 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 -300 0 0 {name=R7 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 720 -330 0 1 {name=l39 lab=tap7}
 C {lab_pin.sym} 720 -270 0 1 {name=l40 lab=tap6}
 C {lab_pin.sym} 700 -300 0 0 {name=l41 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 840 -300 0 0 {name=R8 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 -300 0 0 {name=R8 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 840 -330 0 1 {name=l42 lab=tap8}
 C {lab_pin.sym} 840 -270 0 1 {name=l43 lab=tap7}
 C {lab_pin.sym} 820 -300 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 960 -300 0 0 {name=R9 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 -300 0 0 {name=R9 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 960 -330 0 1 {name=l45 lab=tap9}
 C {lab_pin.sym} 960 -270 0 1 {name=l46 lab=tap8}
 C {lab_pin.sym} 940 -300 0 0 {name=l47 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1080 -300 0 0 {name=R10 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 -300 0 0 {name=R10 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 1080 -330 0 1 {name=l48 lab=tap10}
 C {lab_pin.sym} 1080 -270 0 1 {name=l49 lab=tap9}
 C {lab_pin.sym} 1060 -300 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 -300 0 0 {name=R11 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -300 0 0 {name=R11 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 1200 -330 0 1 {name=l51 lab=tap11}
 C {lab_pin.sym} 1200 -270 0 1 {name=l52 lab=tap10}
 C {lab_pin.sym} 1180 -300 0 0 {name=l53 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1320 -300 0 0 {name=R12 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1320 -300 0 0 {name=R12 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 1320 -330 0 1 {name=l54 lab=tap12}
 C {lab_pin.sym} 1320 -270 0 1 {name=l55 lab=tap11}
 C {lab_pin.sym} 1300 -300 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1440 -300 0 0 {name=R13 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1440 -300 0 0 {name=R13 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 1440 -330 0 1 {name=l57 lab=tap13}
 C {lab_pin.sym} 1440 -270 0 1 {name=l58 lab=tap12}
 C {lab_pin.sym} 1420 -300 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1560 -300 0 0 {name=R14 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1560 -300 0 0 {name=R14 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 1560 -330 0 1 {name=l60 lab=tap14}
 C {lab_pin.sym} 1560 -270 0 1 {name=l61 lab=tap13}
 C {lab_pin.sym} 1540 -300 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 -300 0 0 {name=R15 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 -300 0 0 {name=R15 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 1680 -330 0 1 {name=l63 lab=tap15}
 C {lab_pin.sym} 1680 -270 0 1 {name=l64 lab=tap14}
 C {lab_pin.sym} 1660 -300 0 0 {name=l65 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 -300 0 0 {name=R16 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 -300 0 0 {name=R16 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 1800 -330 0 1 {name=l66 lab=tap16}
 C {lab_pin.sym} 1800 -270 0 1 {name=l67 lab=tap15}
 C {lab_pin.sym} 1780 -300 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 -140 0 0 {name=R17 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -140 0 0 {name=R17 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 0 -170 0 1 {name=l69 lab=tap17}
 C {lab_pin.sym} 0 -110 0 1 {name=l70 lab=tap16}
 C {lab_pin.sym} -20 -140 0 0 {name=l71 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 120 -140 0 0 {name=R18 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 120 -140 0 0 {name=R18 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 120 -170 0 1 {name=l72 lab=tap18}
 C {lab_pin.sym} 120 -110 0 1 {name=l73 lab=tap17}
 C {lab_pin.sym} 100 -140 0 0 {name=l74 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 240 -140 0 0 {name=R19 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 240 -140 0 0 {name=R19 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 240 -170 0 1 {name=l75 lab=tap19}
 C {lab_pin.sym} 240 -110 0 1 {name=l76 lab=tap18}
 C {lab_pin.sym} 220 -140 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 360 -140 0 0 {name=R20 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 360 -140 0 0 {name=R20 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 360 -170 0 1 {name=l78 lab=tap20}
 C {lab_pin.sym} 360 -110 0 1 {name=l79 lab=tap19}
 C {lab_pin.sym} 340 -140 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 480 -140 0 0 {name=R21 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 480 -140 0 0 {name=R21 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 480 -170 0 1 {name=l81 lab=tap21}
 C {lab_pin.sym} 480 -110 0 1 {name=l82 lab=tap20}
 C {lab_pin.sym} 460 -140 0 0 {name=l83 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 -140 0 0 {name=R22 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 -140 0 0 {name=R22 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 600 -170 0 1 {name=l84 lab=tap22}
 C {lab_pin.sym} 600 -110 0 1 {name=l85 lab=tap21}
 C {lab_pin.sym} 580 -140 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 -140 0 0 {name=R23 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 -140 0 0 {name=R23 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 720 -170 0 1 {name=l87 lab=tap23}
 C {lab_pin.sym} 720 -110 0 1 {name=l88 lab=tap22}
 C {lab_pin.sym} 700 -140 0 0 {name=l89 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 840 -140 0 0 {name=R24 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 -140 0 0 {name=R24 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 840 -170 0 1 {name=l90 lab=tap24}
 C {lab_pin.sym} 840 -110 0 1 {name=l91 lab=tap23}
 C {lab_pin.sym} 820 -140 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 960 -140 0 0 {name=R25 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 -140 0 0 {name=R25 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 960 -170 0 1 {name=l93 lab=tap25}
 C {lab_pin.sym} 960 -110 0 1 {name=l94 lab=tap24}
 C {lab_pin.sym} 940 -140 0 0 {name=l95 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1080 -140 0 0 {name=R26 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 -140 0 0 {name=R26 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 1080 -170 0 1 {name=l96 lab=tap26}
 C {lab_pin.sym} 1080 -110 0 1 {name=l97 lab=tap25}
 C {lab_pin.sym} 1060 -140 0 0 {name=l98 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 -140 0 0 {name=R27 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -140 0 0 {name=R27 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 1200 -170 0 1 {name=l99 lab=tap27}
 C {lab_pin.sym} 1200 -110 0 1 {name=l100 lab=tap26}
 C {lab_pin.sym} 1180 -140 0 0 {name=l101 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1320 -140 0 0 {name=R28 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1320 -140 0 0 {name=R28 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 1320 -170 0 1 {name=l102 lab=tap28}
 C {lab_pin.sym} 1320 -110 0 1 {name=l103 lab=tap27}
 C {lab_pin.sym} 1300 -140 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1440 -140 0 0 {name=R29 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1440 -140 0 0 {name=R29 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 1440 -170 0 1 {name=l105 lab=tap29}
 C {lab_pin.sym} 1440 -110 0 1 {name=l106 lab=tap28}
 C {lab_pin.sym} 1420 -140 0 0 {name=l107 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1560 -140 0 0 {name=R30 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1560 -140 0 0 {name=R30 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 1560 -170 0 1 {name=l108 lab=tap30}
 C {lab_pin.sym} 1560 -110 0 1 {name=l109 lab=tap29}
 C {lab_pin.sym} 1540 -140 0 0 {name=l110 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 -140 0 0 {name=R31 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 -140 0 0 {name=R31 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 1680 -170 0 1 {name=l111 lab=tap31}
 C {lab_pin.sym} 1680 -110 0 1 {name=l112 lab=tap30}
 C {lab_pin.sym} 1660 -140 0 0 {name=l113 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 -140 0 0 {name=R32 W=5.73 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 -140 0 0 {name=R32 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 1800 -170 0 1 {name=l114 lab=vrefp}
 C {lab_pin.sym} 1800 -110 0 1 {name=l115 lab=tap31}
 C {lab_pin.sym} 1780 -140 0 0 {name=l116 lab=vss}

@@ -135,17 +135,17 @@ C {lab_pin.sym} 1450 70 0 1 {name=l118 lab=vt}
 C {lab_pin.sym} 1450 90 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 1450 110 0 1 {name=l120 lab=vss}
 T {TAIL} -100 380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=M1 W=20 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=M1 W=34 L=0.18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l121 lab=vt}
 C {lab_pin.sym} -20 480 0 0 {name=l122 lab=vg}
 C {lab_pin.sym} 20 510 0 1 {name=l123 lab=vs}
 C {lab_pin.sym} 20 480 0 1 {name=l124 lab=vss}
 T {LVT for overdrive at the bottom when ss cold, wide for low Vdsat} 70 470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 20 600 0 0 {name=R1 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 600 0 0 {name=R1 W=1.41 L=3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 570 0 1 {name=l125 lab=vs}
 C {lab_pin.sym} 20 630 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 0 600 0 0 {name=l127 lab=vss}
-T {light degeneration, about 0.9 kOhm} 50 590 0 0 0.15 0.15 {}
+T {light degeneration, 0.97 kOhm at tt} 50 590 0 0 0.15 0.15 {}
 T {ADAPTIVE RESET} 400 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=M2 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 450 0 1 {name=l128 lab=vdd}

@@ -51,115 +51,101 @@ C {lab_pin.sym} 360 -370 0 1 {name=l16 lab=vss}
 T {phase wire estimate} 300 -360 0 0 0.2 0.2 {}
 T {COUNT_A} -480 -210 0 0 0.4 0.4 {}
 C {tspc_dff.sym} -400 -100 0 0 {name=x3}
-C {lab_pin.sym} -480 -100 0 0 {name=l17 lab=ca0_b}
-C {lab_pin.sym} -480 -80 0 0 {name=l18 lab=clk_a}
-C {lab_pin.sym} -480 -60 0 0 {name=l19 lab=clr}
-C {lab_pin.sym} -320 -100 0 1 {name=l20 lab=ca0}
-C {lab_pin.sym} -320 -80 0 1 {name=l21 lab=ca0_b}
-C {lab_pin.sym} -480 -40 0 0 {name=l22 lab=vdd}
-C {lab_pin.sym} -480 -20 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} -480 -100 0 1 {name=l115 lab=clk_a}
+C {lab_pin.sym} -480 -80 0 1 {name=l116 lab=clr}
+C {lab_pin.sym} -320 -100 0 0 {name=l117 lab=ca0}
+C {lab_pin.sym} -320 -80 0 0 {name=l118 lab=ca0_b}
+C {lab_pin.sym} -480 -60 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} -480 -40 0 1 {name=l120 lab=vss}
 C {tspc_dff.sym} -80 -100 0 0 {name=x4}
-C {lab_pin.sym} -160 -100 0 0 {name=l24 lab=ca1_b}
-C {lab_pin.sym} -160 -80 0 0 {name=l25 lab=ca0_b}
-C {lab_pin.sym} -160 -60 0 0 {name=l26 lab=clr}
-C {lab_pin.sym} 0 -100 0 1 {name=l27 lab=ca1}
-C {lab_pin.sym} 0 -80 0 1 {name=l28 lab=ca1_b}
-C {lab_pin.sym} -160 -40 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} -160 -20 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} -160 -100 0 1 {name=l121 lab=ca0_b}
+C {lab_pin.sym} -160 -80 0 1 {name=l122 lab=clr}
+C {lab_pin.sym} 0 -100 0 0 {name=l123 lab=ca1}
+C {lab_pin.sym} 0 -80 0 0 {name=l124 lab=ca1_b}
+C {lab_pin.sym} -160 -60 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} -160 -40 0 1 {name=l126 lab=vss}
 C {tspc_dff.sym} 240 -100 0 0 {name=x5}
-C {lab_pin.sym} 160 -100 0 0 {name=l31 lab=ca2_b}
-C {lab_pin.sym} 160 -80 0 0 {name=l32 lab=ca1_b}
-C {lab_pin.sym} 160 -60 0 0 {name=l33 lab=clr}
-C {lab_pin.sym} 320 -100 0 1 {name=l34 lab=ca2}
-C {lab_pin.sym} 320 -80 0 1 {name=l35 lab=ca2_b}
-C {lab_pin.sym} 160 -40 0 0 {name=l36 lab=vdd}
-C {lab_pin.sym} 160 -20 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 160 -100 0 1 {name=l127 lab=ca1_b}
+C {lab_pin.sym} 160 -80 0 1 {name=l128 lab=clr}
+C {lab_pin.sym} 320 -100 0 0 {name=l129 lab=ca2}
+C {lab_pin.sym} 320 -80 0 0 {name=l130 lab=ca2_b}
+C {lab_pin.sym} 160 -60 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 160 -40 0 1 {name=l132 lab=vss}
 C {tspc_dff.sym} 560 -100 0 0 {name=x6}
-C {lab_pin.sym} 480 -100 0 0 {name=l38 lab=ca3_b}
-C {lab_pin.sym} 480 -80 0 0 {name=l39 lab=ca2_b}
-C {lab_pin.sym} 480 -60 0 0 {name=l40 lab=clr}
-C {lab_pin.sym} 640 -100 0 1 {name=l41 lab=ca3}
-C {lab_pin.sym} 640 -80 0 1 {name=l42 lab=ca3_b}
-C {lab_pin.sym} 480 -40 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 480 -20 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 480 -100 0 1 {name=l133 lab=ca2_b}
+C {lab_pin.sym} 480 -80 0 1 {name=l134 lab=clr}
+C {lab_pin.sym} 640 -100 0 0 {name=l135 lab=ca3}
+C {lab_pin.sym} 640 -80 0 0 {name=l136 lab=ca3_b}
+C {lab_pin.sym} 480 -60 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 480 -40 0 1 {name=l138 lab=vss}
 C {tspc_dff.sym} 880 -100 0 0 {name=x7}
-C {lab_pin.sym} 800 -100 0 0 {name=l45 lab=ca4_b}
-C {lab_pin.sym} 800 -80 0 0 {name=l46 lab=ca3_b}
-C {lab_pin.sym} 800 -60 0 0 {name=l47 lab=clr}
-C {lab_pin.sym} 960 -100 0 1 {name=l48 lab=ca4}
-C {lab_pin.sym} 960 -80 0 1 {name=l49 lab=ca4_b}
-C {lab_pin.sym} 800 -40 0 0 {name=l50 lab=vdd}
-C {lab_pin.sym} 800 -20 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 800 -100 0 1 {name=l139 lab=ca3_b}
+C {lab_pin.sym} 800 -80 0 1 {name=l140 lab=clr}
+C {lab_pin.sym} 960 -100 0 0 {name=l141 lab=ca4}
+C {lab_pin.sym} 960 -80 0 0 {name=l142 lab=ca4_b}
+C {lab_pin.sym} 800 -60 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 800 -40 0 1 {name=l144 lab=vss}
 C {tspc_dff.sym} 1200 -100 0 0 {name=x8}
-C {lab_pin.sym} 1120 -100 0 0 {name=l52 lab=ca5_b}
-C {lab_pin.sym} 1120 -80 0 0 {name=l53 lab=ca4_b}
-C {lab_pin.sym} 1120 -60 0 0 {name=l54 lab=clr}
-C {lab_pin.sym} 1280 -100 0 1 {name=l55 lab=ca5}
-C {lab_pin.sym} 1280 -80 0 1 {name=l56 lab=ca5_b}
-C {lab_pin.sym} 1120 -40 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 1120 -20 0 0 {name=l58 lab=vss}
+C {lab_pin.sym} 1120 -100 0 1 {name=l145 lab=ca4_b}
+C {lab_pin.sym} 1120 -80 0 1 {name=l146 lab=clr}
+C {lab_pin.sym} 1280 -100 0 0 {name=l147 lab=ca5}
+C {lab_pin.sym} 1280 -80 0 0 {name=l148 lab=ca5_b}
+C {lab_pin.sym} 1120 -60 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 1120 -40 0 1 {name=l150 lab=vss}
 C {tspc_dff.sym} 1520 -100 0 0 {name=x9}
-C {lab_pin.sym} 1440 -100 0 0 {name=l59 lab=ca6_b}
-C {lab_pin.sym} 1440 -80 0 0 {name=l60 lab=ca5_b}
-C {lab_pin.sym} 1440 -60 0 0 {name=l61 lab=clr}
-C {lab_pin.sym} 1600 -100 0 1 {name=l62 lab=ca6}
-C {lab_pin.sym} 1600 -80 0 1 {name=l63 lab=ca6_b}
-C {lab_pin.sym} 1440 -40 0 0 {name=l64 lab=vdd}
-C {lab_pin.sym} 1440 -20 0 0 {name=l65 lab=vss}
+C {lab_pin.sym} 1440 -100 0 1 {name=l151 lab=ca5_b}
+C {lab_pin.sym} 1440 -80 0 1 {name=l152 lab=clr}
+C {lab_pin.sym} 1600 -100 0 0 {name=l153 lab=ca6}
+C {lab_pin.sym} 1600 -80 0 0 {name=l154 lab=ca6_b}
+C {lab_pin.sym} 1440 -60 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 1440 -40 0 1 {name=l156 lab=vss}
 T {COUNT_B} -480 90 0 0 0.4 0.4 {}
 C {tspc_dff.sym} -400 200 0 0 {name=x10}
-C {lab_pin.sym} -480 200 0 0 {name=l66 lab=cb0_b}
-C {lab_pin.sym} -480 220 0 0 {name=l67 lab=clk_b}
-C {lab_pin.sym} -480 240 0 0 {name=l68 lab=clr}
-C {lab_pin.sym} -320 200 0 1 {name=l69 lab=cb0}
-C {lab_pin.sym} -320 220 0 1 {name=l70 lab=cb0_b}
-C {lab_pin.sym} -480 260 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} -480 280 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} -480 200 0 1 {name=l157 lab=clk_b}
+C {lab_pin.sym} -480 220 0 1 {name=l158 lab=clr}
+C {lab_pin.sym} -320 200 0 0 {name=l159 lab=cb0}
+C {lab_pin.sym} -320 220 0 0 {name=l160 lab=cb0_b}
+C {lab_pin.sym} -480 240 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} -480 260 0 1 {name=l162 lab=vss}
 C {tspc_dff.sym} -80 200 0 0 {name=x11}
-C {lab_pin.sym} -160 200 0 0 {name=l73 lab=cb1_b}
-C {lab_pin.sym} -160 220 0 0 {name=l74 lab=cb0_b}
-C {lab_pin.sym} -160 240 0 0 {name=l75 lab=clr}
-C {lab_pin.sym} 0 200 0 1 {name=l76 lab=cb1}
-C {lab_pin.sym} 0 220 0 1 {name=l77 lab=cb1_b}
-C {lab_pin.sym} -160 260 0 0 {name=l78 lab=vdd}
-C {lab_pin.sym} -160 280 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} -160 200 0 1 {name=l163 lab=cb0_b}
+C {lab_pin.sym} -160 220 0 1 {name=l164 lab=clr}
+C {lab_pin.sym} 0 200 0 0 {name=l165 lab=cb1}
+C {lab_pin.sym} 0 220 0 0 {name=l166 lab=cb1_b}
+C {lab_pin.sym} -160 240 0 1 {name=l167 lab=vdd}
+C {lab_pin.sym} -160 260 0 1 {name=l168 lab=vss}
 C {tspc_dff.sym} 240 200 0 0 {name=x12}
-C {lab_pin.sym} 160 200 0 0 {name=l80 lab=cb2_b}
-C {lab_pin.sym} 160 220 0 0 {name=l81 lab=cb1_b}
-C {lab_pin.sym} 160 240 0 0 {name=l82 lab=clr}
-C {lab_pin.sym} 320 200 0 1 {name=l83 lab=cb2}
-C {lab_pin.sym} 320 220 0 1 {name=l84 lab=cb2_b}
-C {lab_pin.sym} 160 260 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 160 280 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} 160 200 0 1 {name=l169 lab=cb1_b}
+C {lab_pin.sym} 160 220 0 1 {name=l170 lab=clr}
+C {lab_pin.sym} 320 200 0 0 {name=l171 lab=cb2}
+C {lab_pin.sym} 320 220 0 0 {name=l172 lab=cb2_b}
+C {lab_pin.sym} 160 240 0 1 {name=l173 lab=vdd}
+C {lab_pin.sym} 160 260 0 1 {name=l174 lab=vss}
 C {tspc_dff.sym} 560 200 0 0 {name=x13}
-C {lab_pin.sym} 480 200 0 0 {name=l87 lab=cb3_b}
-C {lab_pin.sym} 480 220 0 0 {name=l88 lab=cb2_b}
-C {lab_pin.sym} 480 240 0 0 {name=l89 lab=clr}
-C {lab_pin.sym} 640 200 0 1 {name=l90 lab=cb3}
-C {lab_pin.sym} 640 220 0 1 {name=l91 lab=cb3_b}
-C {lab_pin.sym} 480 260 0 0 {name=l92 lab=vdd}
-C {lab_pin.sym} 480 280 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 480 200 0 1 {name=l175 lab=cb2_b}
+C {lab_pin.sym} 480 220 0 1 {name=l176 lab=clr}
+C {lab_pin.sym} 640 200 0 0 {name=l177 lab=cb3}
+C {lab_pin.sym} 640 220 0 0 {name=l178 lab=cb3_b}
+C {lab_pin.sym} 480 240 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 480 260 0 1 {name=l180 lab=vss}
 C {tspc_dff.sym} 880 200 0 0 {name=x14}
-C {lab_pin.sym} 800 200 0 0 {name=l94 lab=cb4_b}
-C {lab_pin.sym} 800 220 0 0 {name=l95 lab=cb3_b}
-C {lab_pin.sym} 800 240 0 0 {name=l96 lab=clr}
-C {lab_pin.sym} 960 200 0 1 {name=l97 lab=cb4}
-C {lab_pin.sym} 960 220 0 1 {name=l98 lab=cb4_b}
-C {lab_pin.sym} 800 260 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 800 280 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 800 200 0 1 {name=l181 lab=cb3_b}
+C {lab_pin.sym} 800 220 0 1 {name=l182 lab=clr}
+C {lab_pin.sym} 960 200 0 0 {name=l183 lab=cb4}
+C {lab_pin.sym} 960 220 0 0 {name=l184 lab=cb4_b}
+C {lab_pin.sym} 800 240 0 1 {name=l185 lab=vdd}
+C {lab_pin.sym} 800 260 0 1 {name=l186 lab=vss}
 C {tspc_dff.sym} 1200 200 0 0 {name=x15}
-C {lab_pin.sym} 1120 200 0 0 {name=l101 lab=cb5_b}
-C {lab_pin.sym} 1120 220 0 0 {name=l102 lab=cb4_b}
-C {lab_pin.sym} 1120 240 0 0 {name=l103 lab=clr}
-C {lab_pin.sym} 1280 200 0 1 {name=l104 lab=cb5}
-C {lab_pin.sym} 1280 220 0 1 {name=l105 lab=cb5_b}
-C {lab_pin.sym} 1120 260 0 0 {name=l106 lab=vdd}
-C {lab_pin.sym} 1120 280 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 1120 200 0 1 {name=l187 lab=cb4_b}
+C {lab_pin.sym} 1120 220 0 1 {name=l188 lab=clr}
+C {lab_pin.sym} 1280 200 0 0 {name=l189 lab=cb5}
+C {lab_pin.sym} 1280 220 0 0 {name=l190 lab=cb5_b}
+C {lab_pin.sym} 1120 240 0 1 {name=l191 lab=vdd}
+C {lab_pin.sym} 1120 260 0 1 {name=l192 lab=vss}
 C {tspc_dff.sym} 1520 200 0 0 {name=x16}
-C {lab_pin.sym} 1440 200 0 0 {name=l108 lab=cb6_b}
-C {lab_pin.sym} 1440 220 0 0 {name=l109 lab=cb5_b}
-C {lab_pin.sym} 1440 240 0 0 {name=l110 lab=clr}
-C {lab_pin.sym} 1600 200 0 1 {name=l111 lab=cb6}
-C {lab_pin.sym} 1600 220 0 1 {name=l112 lab=cb6_b}
-C {lab_pin.sym} 1440 260 0 0 {name=l113 lab=vdd}
-C {lab_pin.sym} 1440 280 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} 1440 200 0 1 {name=l193 lab=cb5_b}
+C {lab_pin.sym} 1440 220 0 1 {name=l194 lab=clr}
+C {lab_pin.sym} 1600 200 0 0 {name=l195 lab=cb6}
+C {lab_pin.sym} 1600 220 0 0 {name=l196 lab=cb6_b}
+C {lab_pin.sym} 1440 240 0 1 {name=l197 lab=vdd}
+C {lab_pin.sym} 1440 260 0 1 {name=l198 lab=vss}

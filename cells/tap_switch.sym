@@ -7,12 +7,13 @@ template="name=x1"
 V {}
 S {}
 E {}
+
 P 4 5 -80 -20 80 -20 80 80 -80 80 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=tap dir=inout}
 L 4 -100 0 -80 0 {}
 T {tap} -75 -6 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=bus dir=inout}
-L 4 80 0 100 0 {}
+L 4 100 0 80 0 {}
 T {bus} 75 -6 0 1 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=sel dir=in}
 L 4 -100 20 -80 20 {}

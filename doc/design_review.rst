@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, and again for two cases
-found later. Each row gives the failing case, its severity, the fix, and the test or run that covers
-it. Where a test does not exist yet, the row says so.
+The plan was reviewed against the specification before any design work (D rows), the first
+transistor cut was reviewed against the revised plan (R rows), and the revision itself once more (V
+rows). C rows are two cases found later in the measurements. Each row gives the failing case, its
+severity, the fix, and the test or run that covers it. Where a test does not exist yet, the row says
+so.
 
 .. list-table::
    :header-rows: 1
@@ -28,11 +30,10 @@ it. Where a test does not exist yet, the row says so.
    * - D2
      - 1.35 V in at ss cold: the tail leaves saturation and the top segment loses codes.
      - fatal
-     - The hold capacitor's shift part steps from VREFN to VSS at hold (s about 0.21 V); light
-       degeneration; ring devices widened to raise the knee.
-     - ``ring_sweep`` block deck (doc/ring_core.rst), then ``convert.segment_min_codes`` at every
-       corner. At ss the usable span is narrower than the input range, so the row is expected to
-       stay open there.
+     - The sampler attenuates the held input to 0.7 vin + 0.125 V, and the tail is short and wide
+       with light degeneration, so it stays saturated at 1.07 V at ss (R1, V1).
+     - ``ring_sweep`` block deck (doc/ring_core.rst: vt 0.43 V and the tail saturated at 1.07 V at
+       ss), then ``convert.segment_min_codes`` at every corner.
    * - D3
      - 0.75 V in at ff, 125 C: the phase low level reaches about 1.0 V and a ground-referenced
        reader never sees a low.
@@ -89,15 +90,16 @@ it. Where a test does not exist yet, the row says so.
      - The fast-charge PMOS conducts backward once the gate passes VDD + Vtp.
      - minor
      - Its gate and well follow the boosted node.
-     - ``input_step`` block deck: boosted gate within 4.2% of VDD at ff. The same deck shows
-       terminal pairs of 1.96 to 2.10 V on switching edges, above the 1.95 V bound; that stays open.
+     - ``input_step`` block deck. The boost is now about 0.75 VDD by design (1.32 to 1.43 V at ff),
+       so that the gate stays within 1.95 V of a hold node that sits below the bus (doc/sampler.rst).
+       The terminal pairs are judged by the ``terminals`` bench (R8).
    * - D12
      - Only the break links carry a gate, so two of 16 steps are longer.
      - minor
      - Every inverter carries the same enable devices.
-     - ``ring`` bench, ``ring.step_spread_pct``: 27 to 53% at tt and 29 to 43% at ff, so the steps
-       are still unequal for another reason (rise against fall, or the twist). The DNL row needs
-       the model.
+     - ``ring`` bench, ``ring.step_spread_pct``. With equal loads the spread is 0.3 to 0.4%
+       (``ring_sweep`` deck), but the two clock shifters load ph1 and ph2 only and give 41 to 86%
+       (doc/failures/step_spread.rst). The DNL row needs the model and the mismatch run.
    * - D13
      - Track starts before the latches close and moves the code by 0.4 raw codes.
      - minor
@@ -108,16 +110,103 @@ it. Where a test does not exist yet, the row says so.
      - minor
      - Stated; the stretch row gates nothing.
      - ``model`` bench, not built yet.
-   * - R1
+   * - C1
      - The alignment check had no row, so a gate 4.2 steps late would pass every row while 2.5% of
        conversions are 16 codes off.
      - serious
      - A project row ``alignment`` (decode_errors at most 0 at every corner) on the sweep of the
        sampling instant at both ends of the range.
      - ``alignment`` bench; ``tests/test_measure.py`` (a 16-code slip in either direction).
-   * - R2
+   * - C2
      - INL taken from the rounded output passes errors up to 1.5 LSB.
      - serious
      - inl_max_lsb is the unrounded interpolation minus 8k + 4, from the table built from the tap
        conversions.
      - ``tests/test_measure.py::test_inl_is_unrounded`` (1.4 LSB reads as 1.4).
+   * - R1
+     - Tap 0 at ss, -40 C put 0.54 V on a 0.55 V LVT threshold (5 raw codes in the lowest
+       segment), and the tail left saturation above a gate of 1.10 V.
+     - fatal at ss
+     - The sampler attenuates and shifts the held input to 0.7 vin + 0.125 V (0.65 to 1.07 V).
+       The ring has LVT pull-downs, wider enables and a short, wide LVT tail with lighter
+       degeneration, for at least 1.31 GHz/V at ss (doc/ring_core.rst).
+     - ``ring_sweep`` deck at tt, ss and ff (slope 1.42 to 1.72 GHz/V at ss, 1.28 to 1.35 GHz/V in
+       the middle of the lowest segment); ``convert.segment_min_codes`` at every corner in CI, on the
+       schematic until the core is drawn.
+   * - R2
+     - The counter gate closed 3.5 to 4.6 phase steps before the latches decided at ff.
+     - fatal at ff
+     - A replica pulsed_buffer on the PHIBUF net closes the gate through its own latch (doc/timing.rst).
+     - ``alignment`` bench at every corner in CI (decode_errors, counter_gate_skew_steps). The skew
+       is 1.49 to 1.63 steps late, against one step, and stays on the pending list.
+   * - R3
+     - The VIN and calibration paths held the same voltage 2.8 mV apart.
+     - fatal
+     - One sampling switch for both paths behind the calibration bus, with VIN entering through a
+       clocked bootstrapped select and a 0.3 pF bus capacitor (doc/sampler.rst).
+     - ``input_path`` deck (0.005 LSB or less at tt, ss and ff with the static select);
+       ``convert.path_offset_lsb`` at every corner in CI.
+   * - R4
+     - Tap 16 ended the track 4.5 mV low under the bootstrap capacitor's kick through the string.
+     - serious
+     - A smaller bootstrap capacitor (0.1 pC kick), a 2.1 kOhm string, a 3600 um LVT power switch.
+     - ``input_path`` and ``input_tap_step`` decks (largest tap error 0.094 LSB at ff);
+       ``convert.inl_max_lsb``.
+   * - R5
+     - The loop was broken by enable devices, not the transmission gates that the specification
+       names.
+     - serious
+     - Both forms run side by side in the ``ring_break`` deck; the enable devices are kept (README,
+       Design).
+     - ``ring_break`` deck at tt and ss (0.769 against 0.468 GHz at ss, top).
+   * - R6
+     - The benches started midpoints 2 ns before hold with the boost capacitor held by a source.
+     - serious
+     - Every conversion runs from the end of the previous count through the whole track. The
+       operating point holds the sampler in hold and the ring in reset, the floating nodes start
+       at the previous conversion's values, and no source touches the converter in the transient.
+     - ``elkvco/bench.py``; ``tests/test_bench.py`` (start state of steps, midpoints and taps).
+   * - R7
+     - About 85 s of CPU a conversion, with the midpoints at ss and ff left out of CI.
+     - serious
+     - Leaner counters (296 to 216 devices), a shorter capture tail in the bench, settings chosen by
+       the convergence check of doc/simulation.rst.
+     - CPU a conversion and CI time in the README, from the CI run.
+   * - R8
+     - Switch terminals reached 1.96 to 2.10 V at ff.
+     - serious
+     - Switch wells tied to their own nodes; the bootstrap capacitor boosts to about 0.75 VDD.
+     - ``terminals`` bench (every device of the converter, generated from the netlist) with
+       ``tests/test_terminals.py``. The logic nodes still overshoot above 1.95 V at ff, so the row
+       stays on the pending list.
+   * - V1
+     - No shift alone fits the input into the tail's window at ss.
+     - fatal at ss
+     - Attenuation by 0.7 in the sampler (R1).
+     - ``input_step`` deck: 0.646 to 1.059 V at ss, 0.651 to 1.071 V at ff; ``segment_min_codes``.
+   * - V2
+     - A replica latch with a fixed input never toggles after the first conversion.
+     - serious
+     - The capture sets the replica's latch again while the ring is in reset.
+     - ``alignment`` bench judges the second of two conversions in a row.
+   * - V3
+     - The string budget could not reach 0.1 LSB.
+     - serious
+     - Kick cut five times, 2.1 kOhm string, end resistance inside the 0.8 Ohm budget.
+     - ``input_path`` deck; the path offset of the convert bench.
+   * - V4
+     - No start state existed without a preset.
+     - serious
+     - As R6.
+     - ``elkvco/bench.py`` as built.
+   * - V5
+     - 50 s a conversion was not supported by the measured levers.
+     - serious
+     - A 60 s budget, settings that move no code by more than one (doc/simulation.rst).
+     - CPU a conversion and CI time in the README.
+   * - X1
+     - Crossed corners (ss at 125 C, ff at -40 C, ff at 1.71 V and 125 C, passives crossed against
+       the transistors).
+     - open
+     - Not run yet.
+     - Listed in signoff/pending as crossed_corners.

@@ -18,17 +18,25 @@ COUNT_NS = 80
 TRACK_NS = 18
 RAW_BITS = 11
 
-# largest simulator step, chosen by the convergence check in doc/simulation.rst
-STEP_PS = 20
+# LARGEST SIMULATOR STEP
+# The largest step at each corner that keeps every code of the convergence check within one raw
+# code of a 5 ps run (doc/simulation.rst).
+STEP_PS = {"tt": 20, "ss": 20, "ff": 10}
 
 # SAMPLER TRANSFER
 # The previous conversion leaves its held value on the tail gate, so a run starts from it.
 HOLD_GAIN = 0.7
 HOLD_OFFSET = 0.125
 
+# CAPTURE
+# The bench's last CLK high phase is cut to 2.5 ns, so the logic reads the latched code 2.5 ns
+# after the count ends instead of 10 ns. The latches and the counter gate have settled by then,
+# and the shorter run saves 7% of every conversion.
+CAPTURE_NS = 2.5
+
 # POWER WINDOW
 # One whole cycle that leaves out the first steps of the uic start.
-POWER_FROM_NS = 8.6
+POWER_FROM_NS = 1.0
 POWER_NS = 100.0
 
 
@@ -87,11 +95,11 @@ def steady(name, vin, power=False):
 
 # DECK TEXT
 
-def _bus(prefix, count):
+def bus(prefix, count):
     return [f"{prefix}{i}" for i in range(count)]
 
 
-def _wrap(words, width=100):
+def wrap(words, width=100):
     lines, line = [], ""
     for word in words:
         if len(line) + len(word) + 1 > width:
@@ -102,12 +110,15 @@ def _wrap(words, width=100):
     return "\n".join(lines)
 
 
-def _vector(names):
-    return _wrap(["[" + names[0]] + names[1:-1] + [names[-1] + "]"])
+def vector(names):
+    """An XSPICE vector port, as words."""
+    return ["[" + names[0]] + names[1:-1] + [names[-1] + "]"]
 
+
+LOGIC_OUTPUTS = ("phis_req", "count_enable", "count_clear")
 
 CORE_PORTS = (["vin", "vrefp", "vrefn", "phis_req", "count_enable", "count_clear", "cal"]
-              + _bus("sel", 33) + _bus("fq", 8) + _bus("ca", 7) + _bus("cb", 7) + ["vdd", "0"])
+              + bus("sel", 33) + bus("fq", 8) + bus("ca", 7) + bus("cb", 7) + ["vdd", "0"])
 
 
 def _surroundings(c, header, netlist, root):
@@ -143,26 +154,52 @@ rsource vsrc vin {SOURCE_OHMS}
 * CALIBRATION CONTROLS
 vcal cal 0 {vdd if c.tap >= 0 else 0}
 {chr(10).join(selects)}
-xcore {_wrap(CORE_PORTS)} elkvco_core"""
+xcore {wrap(CORE_PORTS)} elkvco_core"""
 
 
-def start_state(c):
+# STATIC BOOST OF A SELECTED TAP SWITCH
+# Gate less tap at taps 0, 16 and 32 after 375 ns selected (input_boost deck).
+TAP_BOOST = {
+    "tt": (1.326, 1.494, 1.610),
+    "ss": (1.489, 1.567, 1.511),
+    "ff": (1.134, 1.268, 1.450),
+}
+
+
+def tap_boost(k, corner):
+    if corner not in TAP_BOOST:
+        raise MeasureError(f"no tap boost for corner {corner!r}")
+    low, middle, high = TAP_BOOST[corner]
+    if k <= 16:
+        return low + (middle - low) * k / 16
+    return middle + (high - middle) * (k - 16) / 16
+
+
+def start_state(c, corner):
     """Nodes that the operating-point pass holds at the state that the previous conversion left.
 
     The sampler holds and the ring is reset, as at the end of a count. The hold node floats there,
-    so it starts at the previous held value, and the bottom plate sits at its hold level.
+    so it starts at the previous held value, and the static boost of the tap held before floats
+    at its own level.
     """
-    return {
+    state = {
         "xcore.trk_vin": "0",
         "xcore.trk_cal": "0",
         "xcore.bp": "0",
         "xcore.hold": f"{held_voltage(c.previous_input):.6f}",
     }
+    held_tap = c.previous_tap if c.previous_tap is not None else c.tap
+    if held_tap >= 0:
+        boosted = tap_voltage(held_tap) + tap_boost(held_tap, corner)
+        for node in ("gate", "top"):
+            state[f"xcore.xref.x{held_tap + 1}.{node}"] = f"{boosted:.6f}"
+    return state
 
 
-def operating_point_deck(c, header, netlist, root):
+def operating_point_deck(c, header, netlist, root, corner):
     vdd = "{vdd}"
-    held = "\n".join(f"vstart{i} {node} 0 {value}" for i, (node, value) in enumerate(start_state(c).items()))
+    held = "\n".join(f"vstart{i} {node} 0 {value}"
+                     for i, (node, value) in enumerate(start_state(c, corner).items()))
     return f"""operating point {c.name}
 {_surroundings(c, header, netlist, root)}
 
@@ -185,7 +222,7 @@ print all > op.txt
 
 
 def stop_ns(c):
-    return TRACK_NS + COUNT_NS + c.stretch_ns + CLOCK_NS / 2 + 0.6
+    return TRACK_NS + COUNT_NS + c.stretch_ns + CAPTURE_NS + 0.6
 
 
 def transient_deck(c, step_ps, header, netlist, root, initial, probe=None):
@@ -196,14 +233,17 @@ def transient_deck(c, step_ps, header, netlist, root, initial, probe=None):
     vdd = "{vdd}"
     stop = stop_ns(c)
     read = stop - 0.1
-    analog_in = ["clk", "rst_n"] + _bus("fq", 8) + _bus("ca", 7) + _bus("cb", 7)
+    analog_in = ["clk", "rst_n"] + bus("fq", 8) + bus("ca", 7) + bus("cb", 7)
     digital_in = [f"{name}_d" for name in analog_in]
     from_logic = ["raw_valid_d"] + [f"raw{i}_d" for i in reversed(range(RAW_BITS))] + [
         "count_clear_d", "count_enable_d", "phis_req_d"]
-    logic_out = ["phis_req", "count_enable", "count_clear"] + _bus("raw", RAW_BITS) + ["raw_valid"]
-    ic_lines = "\n".join(f".ic v({node})={value:.8g}" for node, value in initial.items())
+    logic_out = ["phis_req", "count_enable", "count_clear"] + bus("raw", RAW_BITS) + ["raw_valid"]
+    # An .ic on a node that a dac_bridge drives aborts the transient ("out of memory"), so the logic's
+    # outputs start low and rise as the logic leaves reset, like the end of a count.
+    ic_lines = "\n".join(f".ic v({node})={value:.8g}" for node, value in initial.items()
+                         if node not in LOGIC_OUTPUTS)
     probe_nets, probe_lines = probe or ([], [])
-    saved = ["vdd"] + _bus("raw", RAW_BITS) + ["raw_valid", "v(xcore.hold)"] + [f"v({n})" for n in probe_nets]
+    saved = ["vdd"] + bus("raw", RAW_BITS) + ["raw_valid", "v(xcore.hold)"] + [f"v({n})" for n in probe_nets]
     if c.power:
         saved.append("i(vdd)")
 
@@ -215,19 +255,19 @@ def transient_deck(c, step_ps, header, netlist, root, initial, probe=None):
 {_surroundings(c, header, netlist, root)}
 
 * CLOCK AND RESET
-vclk clk 0 pwl({_wrap(clock_edges(c))})
+vclk clk 0 pwl({wrap(clock_edges(c))})
 vrst rst_n 0 pwl(0 0 0.4n 0 0.5n {vdd})
 
 * LOGIC
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 .model logic d_cosim simulation="ivlng" sim_args=["logic_model"] delay=10p
-ain {_vector(analog_in)}
-+ {_vector(digital_in)} to_logic
-alogic {_vector(list(reversed(digital_in)))}
-+ {_vector(from_logic)} logic
-aout {_vector([f"{name}_d" for name in logic_out])}
-+ {_vector(logic_out)} from_logic
+ain {wrap(vector(analog_in))}
++ {wrap(vector(digital_in))} to_logic
+alogic {wrap(vector(list(reversed(digital_in))))}
++ {wrap(vector(from_logic))} logic
+aout {wrap(vector([f"{name}_d" for name in logic_out]))}
++ {wrap(vector(logic_out))} from_logic
 
 * START
 {ic_lines}
@@ -236,7 +276,7 @@ aout {_vector([f"{name}_d" for name in logic_out])}
 
 .control
 set num_threads=1
-save {_wrap(saved).replace(chr(10) + '+', chr(10) + 'save')}
+save {wrap(saved).replace(chr(10) + '+', chr(10) + 'save')}
 tran {step_ps}p {stop:.3f}n 0 {step_ps}p uic
 meas tran held find v(xcore.hold) at={TRACK_NS + 5:.3f}n
 meas tran valid find v(raw_valid) at={read:.3f}n
@@ -255,15 +295,16 @@ def clock_edges(c):
     rises = [TRACK_NS + CLOCK_NS * m for m in range(4)]
     rises.append(TRACK_NS + COUNT_NS + c.stretch_ns)
     points = ["0", "0"]
-    for rise in rises:
+    for index, rise in enumerate(rises):
+        high_ns = CAPTURE_NS if index == len(rises) - 1 else CLOCK_NS / 2
         points += [f"{rise - 0.1:.4f}n", "0", f"{rise + 0.1:.4f}n", "{vdd}",
-                   f"{rise + CLOCK_NS / 2 - 0.1:.4f}n", "{vdd}", f"{rise + CLOCK_NS / 2 + 0.1:.4f}n", "0"]
+                   f"{rise + high_ns - 0.1:.4f}n", "{vdd}", f"{rise + high_ns + 0.1:.4f}n", "0"]
     return points
 
 
 # READING THE RUNS
 
-def read_operating_point(text):
+def read_operating_point(text, instance="xcore"):
     """Node voltages of `print all`, supplies and sources included, since uic starts every other node at zero."""
     values = {}
     for line in text.splitlines():
@@ -274,8 +315,8 @@ def read_operating_point(text):
                 values[name] = float(words[2])
             except ValueError:
                 raise MeasureError(f"operating point: unreadable line {line.strip()!r}") from None
-    if not any(name.startswith("xcore.") for name in values):
-        raise MeasureError("operating point: no node voltages of the converter")
+    if not any(name.startswith(instance + ".") for name in values):
+        raise MeasureError(f"operating point: no node voltages of {instance}")
     return values
 
 
@@ -320,7 +361,7 @@ def read_results(text, vdd, power=False):
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-def _slot(root):
+def slot(root):
     """Hold one of cpu_count lock files under build/, so that every bench of a run shares the cores.
 
     Each conversion needs about 0.85 GB, and signoff runs all benches and corners at once.
@@ -338,7 +379,7 @@ def _slot(root):
         time.sleep(0.5)
 
 
-def _ngspice(folder, deck_name, text, timeout_s):
+def run_ngspice(folder, deck_name, text, timeout_s):
     (folder / deck_name).write_text(text)
     log_name = deck_name.replace(".sp", ".log")
     with open(folder / log_name, "w") as log:
@@ -348,7 +389,7 @@ def _ngspice(folder, deck_name, text, timeout_s):
 
 
 def run_one(c, folder, step_ps, header, netlist, root, timeout_s, probe=None):
-    slot = _slot(root)
+    lock = slot(root)
     try:
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
@@ -360,13 +401,14 @@ def run_one(c, folder, step_ps, header, netlist, root, timeout_s, probe=None):
             link.symlink_to(Path(root) / "build" / "rtl" / "elkvco_cosim")
         wall = time.time()
 
-        _ngspice(folder, "op.sp", operating_point_deck(c, header, netlist, root), timeout_s)
+        run_ngspice(folder, "op.sp", operating_point_deck(c, header, netlist, root, os.environ["SIGNOFF_CORNER"]),
+                 timeout_s)
         if not (folder / "op.txt").exists():
             raise MeasureError(f"{c.name}: no operating point (see {folder}/op.log)")
         initial = read_operating_point((folder / "op.txt").read_text())
 
         deck = transient_deck(c, c.step_ps or step_ps, header, netlist, root, initial, probe)
-        code, log = _ngspice(folder, "run.sp", deck, timeout_s)
+        code, log = run_ngspice(folder, "run.sp", deck, timeout_s)
         if code != 0:
             raise MeasureError(f"{c.name}: ngspice failed (see {folder}/run.log)")
         try:
@@ -377,11 +419,21 @@ def run_one(c, folder, step_ps, header, netlist, root, timeout_s, probe=None):
         values["log"] = log
         return values
     finally:
-        slot.close()
+        lock.close()
 
 
-def run_all(conversions, folder, step_ps, workers=None, timeout_s=3600, probe=None):
-    """Run conversions in parallel, one ngspice process and folder each; results in input order."""
+def corner_step_ps(corner):
+    if corner not in STEP_PS:
+        raise MeasureError(f"no simulator step chosen for corner {corner!r}")
+    return STEP_PS[corner]
+
+
+def run_all(conversions, folder, step_ps=None, workers=None, timeout_s=3600, probe=None):
+    """Run conversions in parallel, one ngspice process and folder each; results in input order.
+
+    Without `step_ps` the conversions run at the step chosen for the corner.
+    """
+    step_ps = step_ps or corner_step_ps(os.environ["SIGNOFF_CORNER"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     root = str(Path.cwd())

@@ -75,7 +75,28 @@ def test_missing_or_garbled_operating_point_fails(text):
 
 def test_runs_start_from_the_previous_held_value():
     rise = bench.step("rise", 0.75, 1.35)
-    assert float(bench.start_state(rise)["xcore.hold"]) == pytest.approx(bench.held_voltage(0.75))
+    assert float(bench.start_state(rise, "tt")["xcore.hold"]) == pytest.approx(bench.held_voltage(0.75))
     middle = bench.midpoint(16)
-    assert float(bench.start_state(middle)["xcore.hold"]) == pytest.approx(bench.held_voltage(middle.vin))
+    assert float(bench.start_state(middle, "tt")["xcore.hold"]) == pytest.approx(bench.held_voltage(middle.vin))
     assert bench.held_voltage(1.35) > bench.held_voltage(0.75)
+
+
+def test_tap_runs_start_with_the_boost_of_the_tap_held_before():
+    state = bench.start_state(bench.tap(16), "tt")
+    assert float(state["xcore.xref.x17.gate"]) == pytest.approx(1.05 + 1.494)
+    assert float(state["xcore.hold"]) == pytest.approx(bench.held_voltage(1.05))
+    state = bench.start_state(bench.tap_change(32), "ss")
+    assert float(state["xcore.xref.x32.top"]) == pytest.approx(bench.tap_voltage(31) + bench.tap_boost(31, "ss"))
+    assert "xcore.xref.x33.top" not in state
+    assert not any(".xref." in node for node in bench.start_state(bench.midpoint(3), "ff"))
+
+
+def test_unknown_corner_has_no_boost():
+    with pytest.raises(MeasureError):
+        bench.start_state(bench.tap(3), "nokit")
+
+
+def test_every_locked_corner_has_a_step():
+    assert bench.corner_step_ps("ff") <= bench.corner_step_ps("tt")
+    with pytest.raises(MeasureError):
+        bench.corner_step_ps("nokit")

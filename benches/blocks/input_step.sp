@@ -1,188 +1,122 @@
 sampler full-scale step through 1 kOhm
 
-* CLOCKS
-* Track 15 ns in every 100 ns conversion, bp falls 0.5 ns after trk_vin.
-.param period=100n track=15n start=2n edge=100p
-vtrk trk_src 0 pulse(0 {vdd} {start} {edge} {edge} {track} {period})
-vbp bp_src 0 pulse(0 {vdd} {start} {edge} {edge} {track+0.5n} {period})
-
-.subckt driver a y vdd vss
-xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 m a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 y m vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LOGIC OUTPUT MODEL
+* Sources stand for the logic's dac bridges, and each signal is then driven through two small
+* inverters sized like a standard-cell buffer.
+.subckt logic_buffer a y vdd vss
+xn1 mid a vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 y mid vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
+* SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
-vss vss 0 0
-xdtrk trk_src trk vdd vss driver
-xdbp bp_src bp vdd vss driver
+vrefp vrefp 0 1.35
+vrefn vrefn 0 0.75
+
+* CONVERSION CYCLE
+* PHIS high for the first 20 ns of every 100 ns conversion, enable low for the first 10 ns,
+* clear high from 10 to 20 ns.
+.param period=100n edge=100p
+vphis phis_src 0 pulse(0 {vdd} 0 {edge} {edge} {20n-edge} {period})
+venable enable_src 0 pulse({vdd} 0 0 {edge} {edge} {10n-edge} {period})
+vclear clear_src 0 pulse(0 {vdd} 10n {edge} {edge} {10n-edge} {period})
+xb1 phis_src phis_req vdd 0 logic_buffer
+xb2 enable_src count_enable vdd 0 logic_buffer
+xb3 clear_src count_clear vdd 0 logic_buffer
+xb4 cal_src cal vdd 0 logic_buffer
+
+* CLOCK DRIVER AND ITS LOADS
+xclk phis_req count_enable count_clear cal trk_vin trk_cal bp rst rstb phibuf cnt_en cnt_clr
++ vdd 0 clock_driver
+cl_rst rst 0 150f
+cl_rstb rstb 0 150f
+cl_phibuf phibuf 0 60f
+cl_cnt_en cnt_en 0 20f
+cl_cnt_clr cnt_clr 0 40f
+cw_trkv trk_vin 0 10f
+cw_trkc trk_cal 0 10f
+cw_bp bp 0 10f
+cw_bus cal_bus 0 10f
+cw_hold hold 0 5f
+
+* SERVICE MODE
+vcal cal_src 0 0
+
+* DEVICES UNDER TEST
+xdut vin cal_bus vrefn hold trk_vin trk_cal bp vdd 0 sampler
+xstring vrefp vrefn cal_bus cal
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 reference_string
+
+* RING TAIL AS THE LOAD
+xtail tail_drain hold tail_source 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74
+vtail_drain tail_drain 0 0.6
+vtail_source tail_source 0 0.1
 
 * INPUT
-* Steps land at the start of track, the worst case for settling through the source resistor.
-vsrc src 0 pwl(0 0.75 202n 0.75 202.1n 1.35 402n 1.35 402.1n 0.75)
+* Steps land at the start of a track (300 ns up, 600 ns down) to test settling, and once in the
+* middle of a hold (760 ns up), which puts the largest voltage across the sampling switch when
+* the next track starts.
+vsrc src 0 pwl(0 0.75 300n 0.75 300.1n 1.35 600n 1.35 600.1n 0.75 760n 0.75 760.1n 1.35
++ 900n 1.35 900.1n 1.05)
 rsrc src vin 1k
-vref vrefn 0 0.75
-vcal vcal 0 1.05
-
-* DEVICE UNDER TEST
-xdut vin vcal vrefn hold trk vss bp vdd vss sampler
-* Ring tail gate as the load
-xtail tail hold tail vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vtail tail 0 0.3
 
 .control
 set num_threads=1
-save v(hold) v(vin) v(trk) v(vdd) v(vss) v(xdut.x1.gate) v(xdut.x1.top) v(xdut.x1.bottom) v(xdut.x1.transfer) v(xdut.x1.hold_phase)
-tran 2p 600n 0 5p
+save all
+tran 10p 1100n 150n 20p
 
-* held values late in each hold, just before the next track
-meas tran held_low1 find v(hold) at=199n
-meas tran held_high1 find v(hold) at=299n
-meas tran held_high2 find v(hold) at=399n
-meas tran held_low2 find v(hold) at=499n
-meas tran held_low3 find v(hold) at=599n
-let rise_error_mv = 1000 * (held_high1 - held_high2)
-let fall_error_mv = 1000 * (held_low2 - held_low3)
-echo "rise_error_mv = $&rise_error_mv"
-echo "fall_error_mv = $&fall_error_mv"
+* HELD VALUES
+* Late in each hold, just before the next track
+meas tran held_0p75 find v(hold) at=295n
+meas tran held_first_high find v(hold) at=395n
+meas tran held_1p35 find v(hold) at=595n
+meas tran held_first_low find v(hold) at=695n
+meas tran held_low find v(hold) at=795n
+meas tran held_after_hold_step find v(hold) at=895n
+meas tran held_1p05 find v(hold) at=1095n
+let slope = (held_1p35 - held_0p75) / 0.6
+let offset = held_0p75 - slope * 0.75
+let bow_mv = 1000 * (held_1p05 - 0.5 * (held_0p75 + held_1p35))
+let lsb = 0.6 / 256
+let rise_error_lsb = (held_first_high - held_1p35) / slope / lsb
+let fall_error_lsb = (held_first_low - held_low) / slope / lsb
+let hold_step_error_lsb = (held_after_hold_step - held_1p35) / slope / lsb
+echo "held_0p75_v = $&held_0p75"
+echo "held_1p05_v = $&held_1p05"
+echo "held_1p35_v = $&held_1p35"
+echo "slope = $&slope"
+echo "offset_v = $&offset"
+echo "bow_mv = $&bow_mv"
+echo "rise_error_lsb = $&rise_error_lsb"
+echo "fall_error_lsb = $&fall_error_lsb"
+echo "hold_step_error_lsb = $&hold_step_error_lsb"
 
-* end of track against the source
-meas tran track_end_high find v(hold) at=216.9n
-meas tran track_end_low find v(hold) at=416.9n
-let track_error_high_mv = 1000 * (track_end_high - 1.35)
-let track_error_low_mv = 1000 * (track_end_low - 0.75)
-echo "track_error_high_mv = $&track_error_high_mv"
-echo "track_error_low_mv = $&track_error_low_mv"
+* TRACK TIMING
+meas tran track_rise when v(trk_vin)=0.9 rise=1 td=300n
+meas tran track_fall when v(trk_vin)=0.9 fall=1 td=300n
+let track_ns = (track_fall - track_rise) * 1e9
+echo "track_ns = $&track_ns"
 
-* boost while tracking
-meas tran boost_high find v(xdut.x1.gate) at=316n
-meas tran boost_low find v(xdut.x1.gate) at=516n
-let boost_high_v = boost_high - 1.35
-let boost_low_v = boost_low - 0.75
-let boost_high_share = boost_high_v / v(vdd)[0]
-let boost_low_share = boost_low_v / v(vdd)[0]
-echo "boost_high_share = $&boost_high_share"
-echo "boost_low_share = $&boost_low_share"
+* BOOST WHILE TRACKING
+meas tran gate_high find v(xdut.x2.gate) at=518n
+meas tran bus_high find v(cal_bus) at=518n
+meas tran gate_low find v(xdut.x2.gate) at=218n
+meas tran bus_low find v(cal_bus) at=218n
+let boost_high_v = gate_high - bus_high
+let boost_low_v = gate_low - bus_low
+echo "boost_high_v = $&boost_high_v"
+echo "boost_low_v = $&boost_low_v"
 
-* DEVICE STRESS
-* Largest voltage across a terminal pair of any MOSFET in the VIN switch, first conversion excluded.
-let stress = 0
-let across = abs(v(trk) - v(vdd))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(trk) - v(vss))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.hold_phase) - v(vdd))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.hold_phase) - v(vss))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.hold_phase) - v(trk))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.gate) - v(vdd))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.gate) - v(xdut.x1.top))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.top) - v(vdd))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.hold_phase) - v(xdut.x1.bottom))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.bottom) - v(vss))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.transfer) - v(xdut.x1.top))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.transfer) - v(xdut.x1.gate))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.gate) - v(trk))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.transfer) - v(vdd))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.transfer) - v(trk))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.transfer) - v(xdut.x1.bottom))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(trk) - v(xdut.x1.bottom))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.transfer) - v(vin))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.gate) - v(vin))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.gate) - v(xdut.x1.bottom))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.bottom) - v(vin))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xdut.x1.gate) - v(hold))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(hold) - v(vin))
-meas tran across_max max across from=100n to=600n
-if across_max > stress
-  let stress = across_max
-end
-echo "max_pair_v = $&stress"
+* KICK
+* Charge drawn through the source resistor in the first 5 ns of a track at 1.35 V
+let source_current = (v(src) - v(vin)) / 1000
+meas tran kick_c integ source_current from=501n to=506n
+let kick_pc = kick_c * 1e12
+echo "kick_pc = $&kick_pc"
+
 .endc
 .end

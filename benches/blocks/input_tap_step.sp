@@ -1,282 +1,168 @@
-sampler calibration path settling on a tap change
+sampler calibration path settling over consecutive taps
 
-* SUPPLY AND REFERENCE
+* LOGIC OUTPUT MODEL
+* Sources stand for the logic's dac bridges, and each signal is then driven through two small
+* inverters sized like a standard-cell buffer.
+.subckt logic_buffer a y vdd vss
+xn1 mid a vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 y mid vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
-vss vss 0 0
 vrefp vrefp 0 1.35
 vrefn vrefn 0 0.75
 
-.subckt driver a y vdd vss
-xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 m a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 y m vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
+* CONVERSION CYCLE
+* PHIS high for the first 20 ns of every 100 ns conversion, enable low for the first 10 ns,
+* clear high from 10 to 20 ns.
+.param period=100n edge=100p
+vphis phis_src 0 pulse(0 {vdd} 0 {edge} {edge} {20n-edge} {period})
+venable enable_src 0 pulse({vdd} 0 0 {edge} {edge} {10n-edge} {period})
+vclear clear_src 0 pulse(0 {vdd} 10n {edge} {edge} {10n-edge} {period})
+xb1 phis_src phis_req vdd 0 logic_buffer
+xb2 enable_src count_enable vdd 0 logic_buffer
+xb3 clear_src count_clear vdd 0 logic_buffer
+xb4 cal_src cal vdd 0 logic_buffer
 
-* Weak last stage, so that a single-gate load still sees a 100 ps edge
-.subckt select_driver a y vdd vss
-xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1 m a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn2 y m vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends
+* CLOCK DRIVER AND ITS LOADS
+xclk phis_req count_enable count_clear cal trk_vin trk_cal bp rst rstb phibuf cnt_en cnt_clr
++ vdd 0 clock_driver
+cl_rst rst 0 150f
+cl_rstb rstb 0 150f
+cl_phibuf phibuf 0 60f
+cl_cnt_en cnt_en 0 20f
+cl_cnt_clr cnt_clr 0 40f
+cw_trkv trk_vin 0 10f
+cw_trkc trk_cal 0 10f
+cw_bp bp 0 10f
+cw_bus cal_bus 0 10f
+cw_hold hold 0 5f
 
-* CONTROLS
-* Boost capacitors charge in a short idle start; tap 15 is selected from 5 ns, the calibration
-* path tracks from 20 ns, and the selection moves to tap 16 at 60 ns.
-.param change=60n edge=100p sel_edge=600p
-ven en_src 0 {vdd}
-vcal trk_cal_src 0 pwl(0 0 20n 0 {20n+edge} {vdd})
-vbp bp_src 0 pwl(0 0 20n 0 {20n+edge} {vdd})
-vsel15 sel15_src 0 pwl(0 0 5n 0 {5n+sel_edge} {vdd} {change} {vdd} {change+sel_edge} 0)
-vsel16 sel16_src 0 pwl(0 0 {change} 0 {change+sel_edge} {vdd})
-xden en_src en vdd vss select_driver
-xdcal trk_cal_src trk_cal vdd vss driver
-xdbp bp_src bp vdd vss driver
-xd15 sel15_src sel15 vdd vss driver
-xd16 sel16_src sel16 vdd vss driver
+* SELECTS AND MODE
+vcal cal_src 0 {vdd}
+vsel14 sel14_src 0 pwl(0 {vdd} 150n {vdd} 150.1n 0)
+xbs14 sel14_src sel14 vdd 0 logic_buffer
+vsel15 sel15_src 0 pwl(0 0 150n 0 150.1n {vdd} 550n {vdd} 550.1n 0)
+xbs15 sel15_src sel15 vdd 0 logic_buffer
+vsel16 sel16_src 0 pwl(0 0 550n 0 550.1n {vdd} 950n {vdd} 950.1n 0)
+xbs16 sel16_src sel16 vdd 0 logic_buffer
+vsel17 sel17_src 0 pwl(0 0 950n 0 950.1n {vdd} 1350n {vdd} 1350.1n 0)
+xbs17 sel17_src sel17 vdd 0 logic_buffer
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+vsel4 sel4 0 0
+vsel5 sel5 0 0
+vsel6 sel6 0 0
+vsel7 sel7 0 0
+vsel8 sel8 0 0
+vsel9 sel9 0 0
+vsel10 sel10 0 0
+vsel11 sel11 0 0
+vsel12 sel12 0 0
+vsel13 sel13 0 0
+vsel18 sel18 0 0
+vsel19 sel19 0 0
+vsel20 sel20 0 0
+vsel21 sel21 0 0
+vsel22 sel22 0 0
+vsel23 sel23 0 0
+vsel24 sel24 0 0
+vsel25 sel25 0 0
+vsel26 sel26 0 0
+vsel27 sel27 0 0
+vsel28 sel28 0 0
+vsel29 sel29 0 0
+vsel30 sel30 0 0
+vsel31 sel31 0 0
+vsel32 sel32 0 0
+
+* DEVICES UNDER TEST
+xdut vin cal_bus vrefn hold trk_vin trk_cal bp vdd 0 sampler
+xstring vrefp vrefn cal_bus cal
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30
++ sel31 sel32 vdd 0 reference_string
+
+* RING TAIL AS THE LOAD
+xtail tail_drain hold tail_source 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74
+vtail_drain tail_drain 0 0.6
+vtail_source tail_source 0 0.1
 
 * INPUT PATH IDLE
 vsrc src 0 1.05
 rsrc src vin 1k
 
-* Hold starts one shift below tap 15, as after a previous conversion of that tap.
-.ic v(hold)=0.82
-
-* DEVICES UNDER TEST
-xstring vrefp vrefn cal_bus en
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss sel15 sel16
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vdd vss reference_string
-xsampler vin cal_bus vrefn hold vss trk_cal bp vdd vss sampler
-* Ring tail gate as the load
-xtail tail hold tail vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vtail tail 0 0.3
-
 .control
 set num_threads=1
-save v(hold) v(cal_bus) v(xstring.tap15) v(xstring.tap16) @m.xstring.x17.xm8.msky130_fd_pr__nfet_01v8[vth]
-+ v(sel15) v(sel16) v(vdd) v(vss) v(xstring.x16.bottom) v(xstring.x16.gate) v(xstring.x16.sel_n) v(xstring.x16.top)
-+ v(xstring.x17.bottom) v(xstring.x17.gate) v(xstring.x17.sel_n) v(xstring.x17.top)
-tran 5p 160n 0 10p
-meas tran sel16_rise_ps trig v(sel16) val=0.18 rise=1 targ v(sel16) val=1.62 rise=1
+save all
+tran 10p 1400n 150n 20p
+let lsb = 0.6 / 256
 
-* SETTLING
-* Hold 15 ns after the change against its final value and against the ideal tap.
-meas tran start_v find v(hold) at=59n
-meas tran settled_v find v(hold) at=159n
-meas tran step_v find v(hold) at=75n
-meas tran tap16_v find v(xstring.tap16) at=159n
-let settle_error_mv = 1000 * (step_v - settled_v)
-let tap_error_mv = 1000 * (settled_v - 1.05)
-let step_size_mv = 1000 * (settled_v - start_v)
-echo "step_size_mv = $&step_size_mv"
-echo "settle_error_mv = $&settle_error_mv"
-echo "hold_tap16_error_mv = $&tap_error_mv"
+* TAP SETTLING
+* Hold node at the end of each track against the ideal divider value, from the first cycle
+* after the change of tap
+let worst_track = 0
+meas tran track_end_2 find v(hold) at=220n
+let track_error_2_lsb = (track_end_2 - 1.031250) / lsb
+echo "tap15_cycle2_track_error_lsb = $&track_error_2_lsb"
+let worst_track = larger(worst_track, abs(track_error_2_lsb))
+meas tran track_end_3 find v(hold) at=320n
+let track_error_3_lsb = (track_end_3 - 1.031250) / lsb
+echo "tap15_cycle3_track_error_lsb = $&track_error_3_lsb"
+let worst_track = larger(worst_track, abs(track_error_3_lsb))
+meas tran track_end_4 find v(hold) at=420n
+let track_error_4_lsb = (track_end_4 - 1.031250) / lsb
+echo "tap15_cycle4_track_error_lsb = $&track_error_4_lsb"
+let worst_track = larger(worst_track, abs(track_error_4_lsb))
+meas tran track_end_5 find v(hold) at=520n
+let track_error_5_lsb = (track_end_5 - 1.031250) / lsb
+echo "tap15_cycle5_track_error_lsb = $&track_error_5_lsb"
+let worst_track = larger(worst_track, abs(track_error_5_lsb))
+meas tran track_end_6 find v(hold) at=620n
+let track_error_6_lsb = (track_end_6 - 1.050000) / lsb
+echo "tap16_cycle6_track_error_lsb = $&track_error_6_lsb"
+let worst_track = larger(worst_track, abs(track_error_6_lsb))
+meas tran track_end_7 find v(hold) at=720n
+let track_error_7_lsb = (track_end_7 - 1.050000) / lsb
+echo "tap16_cycle7_track_error_lsb = $&track_error_7_lsb"
+let worst_track = larger(worst_track, abs(track_error_7_lsb))
+meas tran track_end_8 find v(hold) at=820n
+let track_error_8_lsb = (track_end_8 - 1.050000) / lsb
+echo "tap16_cycle8_track_error_lsb = $&track_error_8_lsb"
+let worst_track = larger(worst_track, abs(track_error_8_lsb))
+meas tran track_end_9 find v(hold) at=920n
+let track_error_9_lsb = (track_end_9 - 1.050000) / lsb
+echo "tap16_cycle9_track_error_lsb = $&track_error_9_lsb"
+let worst_track = larger(worst_track, abs(track_error_9_lsb))
+meas tran track_end_10 find v(hold) at=1020n
+let track_error_10_lsb = (track_end_10 - 1.068750) / lsb
+echo "tap17_cycle10_track_error_lsb = $&track_error_10_lsb"
+let worst_track = larger(worst_track, abs(track_error_10_lsb))
+meas tran track_end_11 find v(hold) at=1120n
+let track_error_11_lsb = (track_end_11 - 1.068750) / lsb
+echo "tap17_cycle11_track_error_lsb = $&track_error_11_lsb"
+let worst_track = larger(worst_track, abs(track_error_11_lsb))
+meas tran track_end_12 find v(hold) at=1220n
+let track_error_12_lsb = (track_end_12 - 1.068750) / lsb
+echo "tap17_cycle12_track_error_lsb = $&track_error_12_lsb"
+let worst_track = larger(worst_track, abs(track_error_12_lsb))
+meas tran track_end_13 find v(hold) at=1320n
+let track_error_13_lsb = (track_end_13 - 1.068750) / lsb
+echo "tap17_cycle13_track_error_lsb = $&track_error_13_lsb"
+let worst_track = larger(worst_track, abs(track_error_13_lsb))
+echo "worst_track_error_lsb = $&worst_track"
 
-* BOOST OF THE SELECTED SWITCH
-meas tran gate16_v find v(xstring.x17.gate) at=159n
-let boost_v = gate16_v - tap16_v
-echo "tap16_gate_minus_tap_v = $&boost_v"
+* STATIC BOOST OF THE SELECTED SWITCH
+meas tran gate16 find v(xstring.x17.gate) at=995n
+meas tran bus16 find v(cal_bus) at=995n
+let tap16_boost_v = gate16 - bus16
+echo "tap16_boost_v = $&tap16_boost_v"
 
-* OVERDRIVE OF THE SELECTED SWITCH
-meas tran vth16 find @m.xstring.x17.xm8.msky130_fd_pr__nfet_01v8[vth] at=159n
-let overdrive_v = boost_v - vth16
-echo "tap16_overdrive_v = $&overdrive_v"
-
-* DEVICE STRESS
-* Largest voltage across a terminal pair of any MOSFET in the tap 15 and tap 16 switches.
-let stress = 0
-let across = abs(v(sel15) - v(vdd))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(sel15) - v(xstring.x16.sel_n))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x16.sel_n) - v(vdd))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(sel15) - v(vss))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x16.sel_n) - v(vss))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x16.gate) - v(vdd))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x16.gate) - v(xstring.x16.top))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x16.top) - v(vdd))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x16.sel_n) - v(xstring.x16.bottom))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x16.bottom) - v(vss))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(sel15) - v(xstring.tap15))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(sel15) - v(xstring.x16.bottom))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x16.bottom) - v(xstring.tap15))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.tap15) - v(xstring.x16.top))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.tap15) - v(xstring.x16.gate))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x16.gate) - v(xstring.x16.bottom))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.tap15) - v(vss))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x16.gate) - v(cal_bus))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(cal_bus) - v(xstring.tap15))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(sel16) - v(vdd))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(sel16) - v(xstring.x17.sel_n))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x17.sel_n) - v(vdd))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(sel16) - v(vss))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x17.sel_n) - v(vss))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x17.gate) - v(vdd))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x17.gate) - v(xstring.x17.top))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x17.top) - v(vdd))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x17.sel_n) - v(xstring.x17.bottom))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x17.bottom) - v(vss))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(sel16) - v(xstring.tap16))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(sel16) - v(xstring.x17.bottom))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x17.bottom) - v(xstring.tap16))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.tap16) - v(xstring.x17.top))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.tap16) - v(xstring.x17.gate))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x17.gate) - v(xstring.x17.bottom))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.tap16) - v(vss))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(xstring.x17.gate) - v(cal_bus))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-let across = abs(v(cal_bus) - v(xstring.tap16))
-meas tran across_max max across from=10n to=159n
-if across_max > stress
-  let stress = across_max
-end
-echo "max_pair_v = $&stress"
 .endc
 .end

@@ -54,7 +54,15 @@ Ccb6 cb6 0 5f
 
 .control
 set num_threads=1
-save v(en) v(clr) v(vdd) v(ph1) v(ph2) i(vdd) v(ca0) v(ca1) v(ca2) v(ca3) v(ca4) v(ca5) v(ca6) v(cb0) v(cb1) v(cb2) v(cb3) v(cb4) v(cb5) v(cb6)
+save v(en) v(clr) v(vdd) v(ph1) v(ph2) i(vdd)
++ xdut.clk_a xdut.clk_b xdut.x1.sense xdut.x1.common xdut.x1.mirror xdut.x1.keep_stack xdut.x2.sense
++ xdut.x2.common xdut.x2.mirror xdut.x2.keep_stack xdut.x3.x xdut.x3.y xdut.x3.input_stack
++ xdut.x3.y_stack xdut.x3.out_stack xdut.ca0_b ca0 xdut.x4.x xdut.x4.y xdut.x4.input_stack
++ xdut.x4.y_stack xdut.x4.out_stack xdut.ca1_b ca1 xdut.x9.x xdut.x9.y xdut.x9.input_stack
++ xdut.x9.y_stack xdut.x9.out_stack xdut.ca6_b ca6 xdut.x10.x xdut.x10.y xdut.x10.input_stack
++ xdut.x10.y_stack xdut.x10.out_stack xdut.cb0_b cb0 xdut.x11.x xdut.x11.y xdut.x11.input_stack
++ xdut.x11.y_stack xdut.x11.out_stack xdut.cb1_b cb1
++ v(ca0) v(ca1) v(ca2) v(ca3) v(ca4) v(ca5) v(ca6) v(cb0) v(cb1) v(cb2) v(cb3) v(cb4) v(cb5) v(cb6)
 let errors = 0
 let invalid = 0
 let laps = 0
@@ -62,6 +70,10 @@ let instant = 0
 let value_a = 0
 let value_b = 0
 let level = 0
+let top = 0
+let terminal = 0
+let highest = 0
+let lowest = 0
 foreach rate 0.2g 1g 1.3g
   alterparam freq = $rate
   reset
@@ -193,6 +205,23 @@ foreach rate 0.2g 1g 1.3g
     end
     echo "counts at $moment: $&value_a $&value_b, expected $&laps"
   end
+
+  * TERMINAL VOLTAGES
+  * Internal nodes of the shifters and of the first, second and last flop of each bank, against the rails
+  let top = vecmax(v(vdd))
+  foreach node xdut.clk_a xdut.clk_b xdut.x1.sense xdut.x1.common xdut.x1.mirror xdut.x1.keep_stack xdut.x2.sense xdut.x2.common xdut.x2.mirror xdut.x2.keep_stack xdut.x3.x xdut.x3.y xdut.x3.input_stack xdut.x3.y_stack xdut.x3.out_stack xdut.ca0_b ca0 xdut.x4.x xdut.x4.y xdut.x4.input_stack xdut.x4.y_stack xdut.x4.out_stack xdut.ca1_b ca1 xdut.x9.x xdut.x9.y xdut.x9.input_stack xdut.x9.y_stack xdut.x9.out_stack xdut.ca6_b ca6 xdut.x10.x xdut.x10.y xdut.x10.input_stack xdut.x10.y_stack xdut.x10.out_stack xdut.cb0_b cb0 xdut.x11.x xdut.x11.y xdut.x11.input_stack xdut.x11.y_stack xdut.x11.out_stack xdut.cb1_b cb1
+    let highest = vecmax(v($node))
+    let lowest = top - vecmin(v($node))
+    if highest gt terminal
+      let terminal = highest
+    end
+    if lowest gt terminal
+      let terminal = lowest
+    end
+    if (highest gt 1.95) or (lowest gt 1.95)
+      echo "over 1.95 V: $node $&highest $&lowest"
+    end
+  end
   meas tran current AVG i(vdd) FROM=$&tlaunch TO=$&tstop
   let microamps = -current * 1e6
   if $rate eq 0.2g
@@ -206,6 +235,7 @@ foreach rate 0.2g 1g 1.3g
   end
 end
 echo "count_errors = $&errors"
+echo "terminal_max_v = $&terminal"
 echo "count_invalid = $&invalid"
 .endc
 .end

@@ -1,4 +1,4 @@
-* clock_driver timing through one 100 ns conversion cycle, starting in track
+* clock_driver timing through two 100 ns conversion cycles, starting in track
 
 * LOGIC OUTPUT MODEL
 * Sources stand for the dac bridges, and each input is then driven through
@@ -15,10 +15,14 @@ vlogic vdd 0 {vdd}
 vdriver vdd_driver 0 {vdd}
 
 * SEQUENCE
-* Track until 20 ns, count until 100 ns, sample at 100 ns, capture at 110 ns, hold at 120 ns.
-vphis phis_src 0 pwl(0 {vdd} 19.9n {vdd} 20.1n 0 99.9n 0 100.1n {vdd} 119.9n {vdd} 120.1n 0)
-venable enable_src 0 pwl(0 {vdd} 99.9n {vdd} 100.1n 0 109.9n 0 110.1n {vdd})
-vclear clear_src 0 pwl(0 {vdd} 19.9n {vdd} 20.1n 0 109.9n 0 110.1n {vdd} 119.9n {vdd} 120.1n 0)
+* Track until 20 ns, count until 100 ns, sample at 100 ns, capture at 110 ns, hold at 120 ns,
+* and the same again 100 ns later, which the gate must close on as well.
+vphis phis_src 0 pwl(0 {vdd} 19.9n {vdd} 20.1n 0 99.9n 0 100.1n {vdd} 119.9n {vdd} 120.1n 0
++ 199.9n 0 200.1n {vdd} 219.9n {vdd} 220.1n 0)
+venable enable_src 0 pwl(0 {vdd} 99.9n {vdd} 100.1n 0 109.9n 0 110.1n {vdd}
++ 199.9n {vdd} 200.1n 0 209.9n 0 210.1n {vdd})
+vclear clear_src 0 pwl(0 {vdd} 19.9n {vdd} 20.1n 0 109.9n 0 110.1n {vdd} 119.9n {vdd} 120.1n 0
++ 209.9n 0 210.1n {vdd} 219.9n {vdd} 220.1n 0)
 vcal cal_src 0 pwl(0 {vdd} 49.9n {vdd} 50.1n 0)
 xb1 phis_src phis_req vdd 0 logic_buffer
 xb2 enable_src count_enable vdd 0 logic_buffer
@@ -29,21 +33,45 @@ xb4 cal_src cal vdd 0 logic_buffer
 xdut phis_req count_enable count_clear cal trk_vin trk_cal bp rst rstb phibuf cnt_en cnt_clr
 + vdd_driver 0 clock_driver
 
+* FINE QUANTIZER ON PHIBUF
+* Phases held still, half the odd ones high, low level by corner as in the readout decks
+.param vtail={vdd < 1.75 ? 0.3 : (vdd > 1.85 ? 1.0 : 0.6)}
+vhigh high_source 0 {vdd}
+vlow low_source 0 {vtail}
+rp1 high_source ph1 300
+rp2 low_source ph2 300
+rp3 high_source ph3 300
+rp4 low_source ph4 300
+rp5 high_source ph5 300
+rp6 low_source ph6 300
+rp7 high_source ph7 300
+rp8 low_source ph8 300
+rp9 low_source ph9 300
+rp10 high_source ph10 300
+rp11 low_source ph11 300
+rp12 high_source ph12 300
+rp13 low_source ph13 300
+rp14 high_source ph14 300
+rp15 low_source ph15 300
+rp16 high_source ph16 300
+xfq ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 phibuf
++ fq0 fq1 fq2 fq3 fq4 fq5 fq6 fq7 vdd 0 fine_quantizer
+
 * LOAD ESTIMATES
 cl_trk_vin trk_vin 0 40f
 cl_trk_cal trk_cal 0 40f
 cl_bp bp 0 100f
 cl_rst rst 0 150f
 cl_rstb rstb 0 150f
-cl_phibuf phibuf 0 60f
-cl_cnt_en cnt_en 0 20f
+cl_phibuf phibuf 0 15f
+cl_cnt_en cnt_en 0 10f
 cl_cnt_clr cnt_clr 0 40f
 
 .control
 set num_threads=1
 save vdd phis_req count_enable count_clear trk_vin trk_cal bp rst rstb phibuf cnt_en cnt_clr i(vdriver)
-+ xdut.replica xdut.enable_early
-tran 2p 125n 0 5p
++ xfq.x1.out_a xfq.x8.out_b
+tran 2p 225n 0 5p
 
 * LEVELS
 let phis = v(phis_req) / v(vdd)
@@ -57,8 +85,8 @@ let cal_track = v(trk_cal) / v(vdd)
 let plate = v(bp) / v(vdd)
 let reset = v(rst) / v(vdd)
 let reset_b = v(rstb) / v(vdd)
-let replica = v(xdut.replica) / v(vdd)
-let enable_early = v(xdut.enable_early) / v(vdd)
+let first_latch = v(xfq.x1.out_a) / v(vdd)
+let last_latch = v(xfq.x8.out_b) / v(vdd)
 
 * SAMPLING EDGE AT 100 NS
 meas tran t_phis_rise when phis=0.5 rise=1 td=90n
@@ -71,9 +99,8 @@ meas tran t_stop when stop=0.5 fall=1 td=90n
 meas tran t_stop_f90 when stop=0.9 fall=1 td=90n
 meas tran t_stop_f10 when stop=0.1 fall=1 td=90n
 meas tran stop_leak max stop from=101n to=109.5n
-meas tran t_replica_rise when replica=0.5 rise=1 td=90n
-meas tran t_replica_fall when replica=0.5 fall=1 td=90n
-meas tran t_enable_early_fall when enable_early=0.5 fall=1 td=90n
+meas tran t_first_decision when first_latch=0.5 rise=1 td=90n
+meas tran t_last_decision when last_latch=0.5 rise=1 td=90n
 meas tran t_pulse_f90 when pulse=0.9 fall=1 td=90n
 meas tran t_track_start when vin_track=0.1 rise=1 td=90n
 meas tran t_track_r90 when vin_track=0.9 rise=1 td=90n
@@ -93,6 +120,13 @@ meas tran vin_track_leak max vin_track from=0 to=19n
 * CAPTURE EDGE AT 110 NS
 meas tran t_cleared when cleared=0.5 rise=1 td=105n
 meas tran t_reopen when stop=0.5 rise=1 td=105n
+
+* SECOND SAMPLING EDGE AT 200 NS
+meas tran t_pulse_rise2 when pulse=0.5 rise=1 td=190n
+meas tran t_stop2 when stop=0.5 fall=1 td=190n
+meas tran t_first_decision2 when first_latch=0.5 rise=1 td=190n
+meas tran t_last_decision2 when last_latch=0.5 rise=1 td=190n
+meas tran stop_leak2 max stop from=201n to=209.5n
 
 * HOLD EDGE AT 120 NS
 meas tran t_phis_fall when phis=0.5 fall=1 td=115n
@@ -115,8 +149,10 @@ let phibuf_width_ns = (t_pulse_fall - t_pulse_rise) * 1e9
 let phibuf_rise_ps = (t_pulse_r90 - t_pulse_r10) * 1e12
 let phibuf_fall_ps = (t_pulse_low - t_pulse_f90) * 1e12
 let stop_skew_ps = (t_stop - t_pulse_rise) * 1e12
-let enable_fall_after_stop_ns = (t_enable_early_fall - t_replica_rise) * 1e9
-let enable_fall_before_end_ns = (t_replica_fall - t_enable_early_fall) * 1e9
+let decision_ps = ((t_first_decision + t_last_decision) / 2 - t_pulse_rise) * 1e12
+let gate_skew_ps = (t_stop - (t_first_decision + t_last_decision) / 2) * 1e12
+let gate_skew2_ps = (t_stop2 - (t_first_decision2 + t_last_decision2) / 2) * 1e12
+let stop_skew2_ps = (t_stop2 - t_pulse_rise2) * 1e12
 let cnt_en_fall_ps = (t_stop_f10 - t_stop_f90) * 1e12
 let track_after_phibuf_ps = (t_track_start - t_pulse_low) * 1e12
 let trk_rise_ps = (t_track_r90 - t_track_start) * 1e12
@@ -140,8 +176,12 @@ echo "phibuf_width_ns = $&phibuf_width_ns"
 echo "phibuf_rise_ps = $&phibuf_rise_ps"
 echo "phibuf_fall_ps = $&phibuf_fall_ps"
 echo "stop_skew_ps = $&stop_skew_ps"
-echo "enable_fall_after_stop_ns = $&enable_fall_after_stop_ns"
-echo "enable_fall_before_end_ns = $&enable_fall_before_end_ns"
+echo "decision_ps = $&decision_ps"
+echo "gate_skew_ps = $&gate_skew_ps"
+echo "gate_skew2_ps = $&gate_skew2_ps"
+echo "stop_skew2_ps = $&stop_skew2_ps"
+echo "stop_leak = $&stop_leak"
+echo "stop_leak2 = $&stop_leak2"
 echo "cnt_en_fall_ps = $&cnt_en_fall_ps"
 echo "track_after_phibuf_ps = $&track_after_phibuf_ps"
 echo "trk_rise_ps = $&trk_rise_ps"

@@ -1,0 +1,159 @@
+sampler path offset, taps 1, 16 and 31 against the same voltages through 1 kOhm
+
+* LOGIC OUTPUT MODEL
+* Sources stand for the logic's dac bridges, and each signal is then driven through two small
+* inverters sized like a standard-cell buffer.
+.subckt logic_buffer a y vdd vss
+xn1 mid a vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 y mid vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vrefp vrefp 0 1.35
+vrefn vrefn 0 0.75
+
+* CONVERSION CYCLE
+* PHIS high for the first 20 ns of every 100 ns conversion, enable low for the first 10 ns,
+* clear high from 10 to 20 ns.
+.param period=100n edge=100p
+vphis phis_src 0 pulse(0 {vdd} 0 {edge} {edge} {20n-edge} {period})
+venable enable_src 0 pulse({vdd} 0 0 {edge} {edge} {10n-edge} {period})
+vclear clear_src 0 pulse(0 {vdd} 10n {edge} {edge} {10n-edge} {period})
+xb1 phis_src phis_req vdd 0 logic_buffer
+xb2 enable_src count_enable vdd 0 logic_buffer
+xb3 clear_src count_clear vdd 0 logic_buffer
+xb4 cal_src cal vdd 0 logic_buffer
+
+* CLOCK DRIVER AND ITS LOADS
+xclk phis_req count_enable count_clear cal trk_vin trk_cal bp rst rstb phibuf cnt_en cnt_clr
++ vdd 0 clock_driver
+cl_rst rst 0 150f
+cl_rstb rstb 0 150f
+cl_phibuf phibuf 0 60f
+cl_cnt_en cnt_en 0 20f
+cl_cnt_clr cnt_clr 0 40f
+cw_trkv trk_vin 0 10f
+cw_trkc trk_cal 0 10f
+cw_bp bp 0 10f
+cw_bus cal_bus 0 10f
+cw_hold hold 0 5f
+
+* SELECTS AND MODE
+vcal cal_src 0 pwl(0 {vdd} 850n {vdd} 850.1n 0)
+vsel0 sel0_src 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
+xbs0 sel0_src sel0 vdd 0 logic_buffer
+vsel1 sel1_src 0 pwl(0 0 50n 0 50.1n {vdd} 250n {vdd} 250.1n 0)
+xbs1 sel1_src sel1 vdd 0 logic_buffer
+vsel15 sel15_src 0 pwl(0 0 250n 0 250.1n {vdd} 350n {vdd} 350.1n 0)
+xbs15 sel15_src sel15 vdd 0 logic_buffer
+vsel16 sel16_src 0 pwl(0 0 350n 0 350.1n {vdd} 550n {vdd} 550.1n 0)
+xbs16 sel16_src sel16 vdd 0 logic_buffer
+vsel30 sel30_src 0 pwl(0 0 550n 0 550.1n {vdd} 650n {vdd} 650.1n 0)
+xbs30 sel30_src sel30 vdd 0 logic_buffer
+vsel31 sel31_src 0 pwl(0 0 650n 0 650.1n {vdd} 850n {vdd} 850.1n 0)
+xbs31 sel31_src sel31 vdd 0 logic_buffer
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+vsel4 sel4 0 0
+vsel5 sel5 0 0
+vsel6 sel6 0 0
+vsel7 sel7 0 0
+vsel8 sel8 0 0
+vsel9 sel9 0 0
+vsel10 sel10 0 0
+vsel11 sel11 0 0
+vsel12 sel12 0 0
+vsel13 sel13 0 0
+vsel14 sel14 0 0
+vsel17 sel17 0 0
+vsel18 sel18 0 0
+vsel19 sel19 0 0
+vsel20 sel20 0 0
+vsel21 sel21 0 0
+vsel22 sel22 0 0
+vsel23 sel23 0 0
+vsel24 sel24 0 0
+vsel25 sel25 0 0
+vsel26 sel26 0 0
+vsel27 sel27 0 0
+vsel28 sel28 0 0
+vsel29 sel29 0 0
+vsel32 sel32 0 0
+
+* DEVICES UNDER TEST
+xdut vin cal_bus vrefn hold trk_vin trk_cal bp vdd 0 sampler
+xstring vrefp vrefn cal_bus cal
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30
++ sel31 sel32 vdd 0 reference_string
+
+* RING TAIL AS THE LOAD
+xtail tail_drain hold tail_source 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74
+vtail_drain tail_drain 0 0.6
+vtail_source tail_source 0 0.1
+
+* INPUT
+* Each voltage is the ideal divider value of the tap that it is compared with.
+vsrc src 0 pwl(0 0.768750 1050n 0.768750 1050.1n 1.050000 1250n 1.050000 1250.1n 1.331250)
+rsrc src vin 1k
+
+.control
+set num_threads=1
+save all
+tran 10p 1500n 100n 20p
+let lsb = 0.6 / 256
+
+* TAP SETTLING
+* Hold node at the end of each track against the ideal divider value
+meas tran track_end_1 find v(hold) at=120n
+let track_error_1_lsb = (track_end_1 - 0.768750) / lsb
+echo "tap1_cycle1_track_error_lsb = $&track_error_1_lsb"
+meas tran track_end_2 find v(hold) at=220n
+let track_error_2_lsb = (track_end_2 - 0.768750) / lsb
+echo "tap1_cycle2_track_error_lsb = $&track_error_2_lsb"
+meas tran track_end_4 find v(hold) at=420n
+let track_error_4_lsb = (track_end_4 - 1.050000) / lsb
+echo "tap16_cycle4_track_error_lsb = $&track_error_4_lsb"
+meas tran track_end_5 find v(hold) at=520n
+let track_error_5_lsb = (track_end_5 - 1.050000) / lsb
+echo "tap16_cycle5_track_error_lsb = $&track_error_5_lsb"
+meas tran track_end_7 find v(hold) at=720n
+let track_error_7_lsb = (track_end_7 - 1.331250) / lsb
+echo "tap31_cycle7_track_error_lsb = $&track_error_7_lsb"
+meas tran track_end_8 find v(hold) at=820n
+let track_error_8_lsb = (track_end_8 - 1.331250) / lsb
+echo "tap31_cycle8_track_error_lsb = $&track_error_8_lsb"
+
+* PATH OFFSET
+* Held values at the end of the last hold of each tap and of each input voltage, input-referred.
+* The tap's own DC error is taken out, so the figure is the sampler's alone.
+meas tran held_tap1 find v(hold) at=295n
+meas tran held_vin1 find v(hold) at=1095n
+meas tran dc_tap1 find v(xstring.tap1) at=245n
+meas tran held_tap16 find v(hold) at=595n
+meas tran held_vin16 find v(hold) at=1295n
+meas tran dc_tap16 find v(xstring.tap16) at=545n
+meas tran held_tap31 find v(hold) at=895n
+meas tran held_vin31 find v(hold) at=1495n
+meas tran dc_tap31 find v(xstring.tap31) at=845n
+let slope = (held_vin31 - held_vin1) / (30 * 0.01875)
+echo "slope = $&slope"
+let tap1_error_lsb = (dc_tap1 - 0.768750) / lsb
+let path_offset1_lsb = ((held_tap1 - held_vin1) / slope - (dc_tap1 - 0.768750)) / lsb
+echo "tap1_dc_error_lsb = $&tap1_error_lsb"
+echo "path_offset_tap1_lsb = $&path_offset1_lsb"
+let tap16_error_lsb = (dc_tap16 - 1.050000) / lsb
+let path_offset16_lsb = ((held_tap16 - held_vin16) / slope - (dc_tap16 - 1.050000)) / lsb
+echo "tap16_dc_error_lsb = $&tap16_error_lsb"
+echo "path_offset_tap16_lsb = $&path_offset16_lsb"
+let tap31_error_lsb = (dc_tap31 - 1.331250) / lsb
+let path_offset31_lsb = ((held_tap31 - held_vin31) / slope - (dc_tap31 - 1.331250)) / lsb
+echo "tap31_dc_error_lsb = $&tap31_error_lsb"
+echo "path_offset_tap31_lsb = $&path_offset31_lsb"
+
+.endc
+.end

@@ -1,0 +1,62 @@
+ring core step times with the counter inputs on ph1 and ph2 alone
+vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
+vsrc vsrc 0 0.8
+rsrc vsrc vg 1k
+chold vg 0 1.2p
+
+* RESET DRIVER
+vreq req 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
+xinv1 req rstb vdd 0 bench_inverter
+xinv2 rstb rst vdd 0 bench_inverter
+
+x1 vg rst rstb ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 vddr 0 ring_core
+
+* READER LOAD ESTIMATE
+cl1 ph1 0 3f
+cl2 ph2 0 3f
+cl3 ph3 0 3f
+cl4 ph4 0 3f
+cl5 ph5 0 3f
+cl6 ph6 0 3f
+cl7 ph7 0 3f
+cl8 ph8 0 3f
+cl9 ph9 0 3f
+cl10 ph10 0 3f
+cl11 ph11 0 3f
+cl12 ph12 0 3f
+cl13 ph13 0 3f
+cl14 ph14 0 3f
+cl15 ph15 0 3f
+cl16 ph16 0 3f
+
+* COUNTER INPUTS
+* the two clock shifters' input pairs, about 5 fF on each of ph1 and ph2
+cc1 ph1 0 5f
+cc2 ph2 0 5f
+
+.subckt bench_inverter a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+.control
+set num_threads=1
+save v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ph16)
+let index = 0
+foreach vgate 0.65 0.86 1.07
+  alter vsrc dc=$vgate
+  tran 5p 50n 0 5p
+  let d1 = v(ph1) - v(ph2)
+  let d2 = v(ph3) - v(ph4)
+  let d3 = v(ph5) - v(ph6)
+  let d4 = v(ph7) - v(ph8)
+  let d5 = v(ph9) - v(ph10)
+  let d6 = v(ph11) - v(ph12)
+  let d7 = v(ph13) - v(ph14)
+  let d8 = v(ph15) - v(ph16)
+  wrdata ring_{$&index}.txt d1 d2 d3 d4 d5 d6 d7 d8
+  let index = index + 1
+end
+.endc
+.end

@@ -1,0 +1,232 @@
+Sampler and calibration path
+============================
+
+One bootstrapped switch samples the calibration bus (``cal_bus``) onto the hold node (``hold``),
+which is the gate of the ring's nfet_01v8_lvt tail. In service VIN reaches the bus through
+``input_select``, a statically boosted NMOS switch built like a tap switch and turned on while
+``cal`` is low. During calibration one tap switch of ``reference_string`` drives the bus instead.
+Both paths therefore reach the hold node through the same bus, the same 0.3 pF local capacitor on
+the bus (C1 of ``sampler``) and the same sampling switch. The capacitor is large against the
+channel charge of the sampling switch, so the charge that the switch releases at turn-off splits
+the same way whichever source drives the bus.
+
+Hold network
+------------
+
+The hold node carries three MIM capacitors besides the tail gate.
+
+============  ================================  ========================  ==============
+Capacitor     Between                           In track                  At hold
+============  ================================  ========================  ==============
+C2 (13.9 um)  ``hold`` and VSS                  tracks the input          floats
+C3 (12.0 um)  ``hold`` and ``sampled_plate``    plate joined to ``hold``  plate to VREFN
+C4 (7.55 um)  ``hold`` and ``shift_plate``      plate at VREFN            plate to VSS
+============  ================================  ========================  ==============
+
+During track, M12 of ``bootstrap_switch`` joins ``sampled_plate`` to the hold node under the same
+boosted gate as the sampling switch, so C3 carries no charge. At hold, ``sampled_plate`` steps from
+the input to VREFN and ``shift_plate`` from VREFN to VSS. With a = C3/Ctot and b = C4/Ctot, the
+held gate voltage is vin (1 - a) + VREFN (a - b). We chose a = 0.3 and b = 0.133, which gives
+0.7 vin + 0.125 V, or 0.65 V at 0.75 V in and 1.07 V at 1.35 V. C2 is sized so that the total, with
+the tail gate (about 0.15 pF), is about 1 pF. Because every term is a ratio of MIM capacitors, the
+transfer moves little with process and temperature, and the charge that the switch releases adds
+an offset and a small slope error of its own.
+
+The sampled plate returns to VREFN rather than to VSS. At the start of the next track the boosted
+gate stands at the bus voltage plus the boost, and a plate at 0 V would put up to 2.6 V across M12.
+
+Sampling switch
+---------------
+
+``bootstrap_switch`` is the usual bootstrapped NMOS with a fast-charge PMOS whose gate and well
+follow the boosted node. Its capacitor is small (3.4 um square), so the boost is about 0.75 VDD
+instead of nearly VDD. The hold node can sit up to 0.7 V below the bus when a full-scale step
+arrives during hold, and the gate must stay within 1.95 V of it when the next track starts. The
+small capacitor also cuts the charge drawn from the bus at each track start to about 0.09 pC,
+against 0.5 pC for the first cut. The switch (M11) is 3 um wide and M12 1.5 um.
+
+The gate-discharge device (M6) sits in a p-well tied to ``trk``, and every device whose body is
+``bottom`` sits in the switch's own isolated p-well.
+
+Tap switches and input select
+-----------------------------
+
+``tap_switch`` has eight MOSFETs and one MIM capacitor (5.4 um square):
+
+- a local inverter of ``sel`` (M1, M2);
+- a weak PMOS (M3, L 2 um) that recharges the top plate to VDD while the switch is idle;
+- M4, which holds the bottom plate at VSS while idle, and M5, an LVT device in the switch's own
+  p-well that lifts the bottom plate to the tap when selected;
+- M6 (PMOS, gate at the tap) and M7 (NMOS, gate at the tap), which join the switch gate to the top
+  plate when selected and to the bottom plate when idle;
+- the switch M8 (2 um).
+
+Nothing is clocked, since a tap is held for 1.7 us, and every node except the boosted gate and top
+plate of the selected switch is driven. We found no way to drop a device. Both polarities of
+``sel`` are needed to hold and lift the bottom plate, and the gate needs one device to each plate
+because the boosted gate may not face a gate at VSS. M3 must be weak so that M6 wins the race at
+selection (doc/failures/tap_switch_lift.rst). ``input_select`` is the same circuit with a 6 um
+switch and a 5.2 um capacitor, because it sits in series with the 1 kOhm source and follows VIN
+through every conversion.
+
+Reference string
+----------------
+
+The string is 32 segments of two res_high_po (W 5.73 um, L 1.0 um) in parallel, about 64 Ohm each
+and about 2.1 kOhm in all at tt (the ``input_reference`` deck draws 260 uA at ss), so a tap's
+source resistance is at most about 0.55 kOhm. The power
+switch at VREFN is an nfet_01v8_lvt of 3600 um, which is on only while ``cal`` is high; tap 0 is
+taken at the VREFN pin.
+
+Timing
+------
+
+The sampler takes ``trk_vin``, ``trk_cal`` and ``bp`` from ``clock_driver`` and ``cal`` from the
+logic. A local NOR and inverter make ``track``, which drives the one switch. The plate switches are
+driven from ``bp`` through a break-before-make pair. The signal that holds ``sampled_plate`` at VREFN
+(``ground_on``) is also forced low by ``track``, so the plate is released as soon as track starts,
+before ``bp`` rises. No edge beyond those of ``clock_driver`` is needed.
+
+Ports
+-----
+
+==========  =====  ================================================================
+Port        Dir    Description
+==========  =====  ================================================================
+vin         in     analog input through the 1 kOhm source
+cal_bus     inout  bus of the tap switches and the input select
+vrefn       in     reference for the plates
+hold        out    hold node, the tail gate
+trk_vin     in     track in service, from ``clock_driver``
+trk_cal     in     track in calibration, from ``clock_driver``
+bp          in     plate timing, from ``clock_driver``
+cal         in     calibration mode, from the logic
+vdd, vss    \-     supply
+==========  =====  ================================================================
+
+Results
+-------
+
+Every figure below is from the schematic (build/spice netlists, estimated wire loads) driven
+through the real ``clock_driver`` netlist, whose inputs come from buffers sized like standard
+cells, with the string and all 33 tap switches on the bus and the tail (nfet_01v8_lvt, W 40 um,
+L 0.5 um, source at 0.1 V, drain at 0.6 V) as the load. The decks are in ``benches/blocks`` and run
+with ``signoff sim benches/blocks/input.toml DECK --corner C``.
+
+Transfer and settling, ``input_step`` deck. The input steps between 0.75 and 1.35 V through 1 kOhm
+at the start of a track and once during a hold. Held values are taken late in the hold. Settling
+errors compare the first held value after a step with the value held two conversions later,
+input-referred.
+
+=======  ========  ========  ========  =======  ========  =======  ==========  ==========  =======  ======
+Corner   0.75 V    1.05 V    1.35 V    Slope    Offset    Bow      Rise (LSB)  Fall (LSB)  Kick     Boost
+=======  ========  ========  ========  =======  ========  =======  ==========  ==========  =======  ======
+tt       0.648 V   0.856 V   1.064 V   0.693    0.128 V   -0.4 mV  -0.04       0.04        0.10 pC  1.37 V
+ss       0.634 V   0.832 V   0.936 V   0.503    0.257 V   46 mV    -51         46          0.01 pC  1.37 V
+ff       0.651 V   0.860 V   1.071 V   0.701    0.125 V   -0.9 mV  -0.07       0.06        0.09 pC  1.32 V
+=======  ========  ========  ========  =======  ========  =======  ==========  ==========  =======  ======
+
+The ss and ff rows are the final circuit. The tt row was run before the last two changes to
+``input_select`` (M3 lengthened, M6 widened, M9 added), which touch only the select's own boost.
+At ss the select does not recover its boost after a full-scale rising step, so the bus stops near
+1.16 V and the row fails (doc/failures/input_select_tracking.rst). The path offset at ss, where the
+input arrives in smaller steps during the count, is not affected. Kick is the charge drawn through
+the 1 kOhm source in the first 5 ns of a track at 1.35 V, and boost is the sampling switch's gate
+less the bus at 1.35 V.
+
+Path offset, ``input_path`` deck. Taps 1, 16 and 31 are each held for two real conversions after
+the tap below them, then ``cal`` falls and the same ideal divider voltages are applied through
+1 kOhm for two conversions each. The offset is the difference of the held values, input-referred
+with the slope of the VIN path, less the tap's own DC error. The ss and ff rows are the final
+circuit except for M9 of ``input_select``. The tt row was run earlier, with the first sizes of the
+plate logic and of the tap switch (smaller boost capacitor, M3 at minimum length).
+
+=======  ==========  ==========  ==========  ======
+Corner   Tap 1       Tap 16      Tap 31      Slope
+=======  ==========  ==========  ==========  ======
+tt       0.005 LSB   0.001 LSB   -0.001 LSB  0.693
+ss       -0.000 LSB  -0.000 LSB  0.001 LSB   0.687
+ff       -0.005 LSB  -0.003 LSB  0.002 LSB   0.701
+=======  ==========  ==========  ==========  ======
+
+Tap settling. The hold node at the end of every track is compared with the ideal divider value.
+The error is the same in every conversion after a change of tap, including the first, and equals
+the tap's own DC error from the power switch (largest at tap 1), so the sampler's kick has settled
+well inside the track.
+
+=======  ==============  =================================  ====================
+Corner   Deck            Taps                               Largest error
+=======  ==============  =================================  ====================
+tt       input_path      1, 16, 31, two conversions each    0.062 LSB (tap 1)
+ss       input_path      1, 16, 31, two conversions each    0.077 LSB (tap 1)
+ff       input_path      1, 16, 31, two conversions each    0.094 LSB (tap 1)
+ff       input_tap_step  15, 16, 17, four conversions each  0.051 LSB (tap 15)
+=======  ==============  =================================  ====================
+
+Reference string, ``input_reference`` deck at ss: 260 uA while calibrating, 0.09 nA idle, worst
+tap error 0.18 mV (0.077 LSB) at tap 1. The ``input_boost`` deck gives the static boosts (gate less
+tap after 380 ns) below. The select columns were run before M9 was added to ``input_select``.
+
+=======  ======  =======  =======  ===============  ===============
+Corner   Tap 0   Tap 16   Tap 32   Select at 0.75   Select at 1.35
+=======  ======  =======  =======  ===============  ===============
+tt       1.33 V  1.49 V   1.62 V   1.23 V           1.47 V
+ss       1.49 V  1.57 V   1.51 V   1.40 V           1.46 V
+ff       1.13 V  1.27 V   1.45 V   1.04 V           1.30 V
+=======  ======  =======  =======  ===============  ===============
+
+Terminal voltages
+-----------------
+
+Each deck takes every pair of terminals of every MOSFET below the sampler (and of the tap
+switches that it selects), over all edges after the first conversion, and prints the largest.
+
+=======  ==============  =============  ==========================================
+Corner   Deck            Largest pair   Where
+=======  ==============  =============  ==========================================
+tt       input_step      1.92 V         bootstrap_switch M8 (``transfer``)
+ss       input_path      1.88 V         tap_switch M2 and M4 (``sel_n``)
+ff       input_step      1.98 V         bootstrap_switch M8 (``transfer``), sampler
+                                        plate logic M20 (1.97 V)
+ff       input_path      2.00 V         tap_switch M2 and M4 (``sel_n``)
+ff       input_tap_step  2.00 V         tap_switch M2 and M4 (``sel_n``), sampler
+                                        ``track`` gate M5 to M8 (1.99 V)
+=======  ==============  =============  ==========================================
+
+In every deck the switch devices themselves are far lower: M10 to M12 of the sampling switch
+1.38 to 1.39 V and the tap switch M8 1.49 V (``input_tap_step`` at ff), the select's switch 1.05 V.
+
+The pairs that exceed 1.95 V at ff are in ordinary logic: the local inverters of ``sel`` in the tap switches, the ``track`` gate and
+inverter of the sampler, and the ``transfer`` node of the bootstrap switch (M8). With VDD at 1.89 V
+only 60 mV is left for the coupling bumps of full-swing nodes, and these reach about 0.1 V on the
+100 ps edges of the clock driver with ideal supplies. This is not met yet.
+
+Floating nodes
+--------------
+
+While the sampler holds, these nodes have no driver. A conversion bench must start them at the
+values left by the previous conversion of the same input.
+
+===============================  ==========================  ===============================
+Node (in ``elkvco_core``)        Floats                      Start value
+===============================  ==========================  ===============================
+``hold``                         every hold                  held value, 0.70 vin + 0.125 V
+                                                             (see the transfer table)
+``xsamp.x1.gate``,               in service (``cal`` low)    vin plus the select boost
+``xsamp.x1.top``                                             (boost table)
+``xref.xK.gate``,                in calibration, for the     tap plus the tap boost
+``xref.xK.top`` (K = tap + 1)    selected tap                (boost table)
+===============================  ==========================  ===============================
+
+Everything else is driven in hold. The bootstrap capacitor of the sampling switch is recharged
+through its own devices (top plate at VDD, bottom plate at VSS), and the two plates sit at VREFN
+(``sampled_plate``) and VSS (``shift_plate``). The bottom plate of the selected tap switch and of
+the select sits at its tap or at VIN.
+
+Not run
+-------
+
+- Mismatch, and the whole converter with this input path (``convert``, ``step``, ``power``).
+- ``input_tap_step`` at tt and ss, and ``input_reference`` at tt and ff.
+- Leakage of the static boost over a whole 1.7 us tap at ff, 125 C. The ``input_tap_step`` deck
+  holds each tap for 400 ns.

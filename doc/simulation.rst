@@ -1,0 +1,49 @@
+Conversion benches and simulator settings
+=========================================
+
+Each conversion of the ``convert``, ``step``, ``power`` and ``terminals`` benches is one ngspice
+transient of the whole converter (about 1,060 MOSFETs) with the logic inside through d_cosim. The
+runner is ``elkvco/bench.py``.
+
+Start state
+-----------
+
+A conversion starts where the previous conversion of the same input left the converter, at the end
+of its count.
+
+- An operating-point pass holds the logic's three outputs at their reset levels, the sampler in
+  hold (``trk_vin``, ``trk_cal`` and ``bp`` low) and the ring in reset.
+- The nodes that float in hold start at the values that the previous conversion leaves: the hold
+  node at 0.7 vin + 0.125 V of the previous input, and, for a tap, the static boost of the tap
+  switch held before (gate and top plate at the tap plus the boost that the ``input_boost`` deck
+  measured at that corner). Every other node is driven and finds its own level.
+- The transient starts from every node voltage of that pass with ``uic``. No source touches a node
+  of the converter. The logic's outputs rise from zero as it leaves reset, which fires PHIBUF as at
+  the end of a count, and the track that follows runs in full (18 ns) before the hold and the
+  80 ns count.
+- A step conversion starts from the held value of the other end of the range, and the source moves
+  at 0.2 ns, at the start of the track.
+
+The bench's last CLK high phase is cut to 2.5 ns, so the logic reads the code 2.5 ns after the count
+ends instead of 10 ns. The latches and the counter gate have settled long before, and this saves
+about 7% of each run. Power is averaged over the 100 ns from 1 ns to 101 ns, which leaves out the
+first steps of the ``uic`` start.
+
+Largest step
+------------
+
+The ring needs a fixed largest step. We chose it by converting the bottom, middle and top
+midpoints (0, 16 and 31) at every corner against a 5 ps reference. A setting that moves any code by
+more than one raw code is not used. Bypass (``.options bypass=1``) and a 30 ps ceiling were tried as
+well, because each saves CPU time.
+
+CONVERGENCE_TABLE
+
+At ff, with the ring at about 1.1 GHz at the top midpoint (58 ps a phase step), 20 ps loses four raw
+codes, a gain error of 0.3% that grows with frequency. Bypass moved codes by up to two at every
+setting, so it is not used. The chosen steps are in ``bench.STEP_PS``.
+
+Cost
+----
+
+COST_TEXT
