@@ -2,9 +2,10 @@ Sampler and calibration path
 ============================
 
 One bootstrapped switch samples the calibration bus (``cal_bus``) onto the hold node (``hold``),
-which is the gate of the ring's nfet_01v8_lvt tail. In service VIN reaches the bus through
-``input_select``, a statically boosted NMOS switch built like a tap switch and turned on while
-``cal`` is low. During calibration one tap switch of ``reference_string`` drives the bus instead.
+which is the gate of the ring's nfet_01v8_lvt tail. In service VIN reaches the bus through the
+input select, a second ``bootstrap_switch`` clocked by ``trk_vin`` through four inverters, so it
+opens a few gate delays after the sampling switch. During calibration ``trk_vin`` stays low and one
+tap switch of ``reference_string`` drives the bus instead.
 Both paths therefore reach the hold node through the same bus, the same 0.3 pF local capacitor on
 the bus (C1 of ``sampler``) and the same sampling switch. The capacitor is large against the
 channel charge of the sampling switch, so the charge that the switch releases at turn-off splits
@@ -65,9 +66,13 @@ Nothing is clocked, since a tap is held for 1.7 us, and every node except the bo
 plate of the selected switch is driven. We found no way to drop a device. Both polarities of
 ``sel`` are needed to hold and lift the bottom plate, and the gate needs one device to each plate
 because the boosted gate may not face a gate at VSS. M3 must be weak so that M6 wins the race at
-selection (doc/failures/tap_switch_lift.rst). ``input_select`` is the same circuit with a 6 um
-switch and a 5.2 um capacitor, because it sits in series with the 1 kOhm source and follows VIN
-through every conversion.
+selection (doc/failures/tap_switch_lift.rst).
+
+The input select was first built the same way, but a static boost cannot follow VIN through a
+full-scale step at ss, -40 C (doc/failures/input_select_tracking.rst). It is now a bootstrapped
+switch like the sampling switch, recharged in every hold. Its clock is ``trk_vin`` delayed by four
+inverters at L 0.3 um, so the sample is taken while VIN still drives the bus, and its charge at
+turn-off lands on the bus after the hold node is isolated.
 
 Reference string
 ----------------
@@ -100,7 +105,6 @@ hold        out    hold node, the tail gate
 trk_vin     in     track in service, from ``clock_driver``
 trk_cal     in     track in calibration, from ``clock_driver``
 bp          in     plate timing, from ``clock_driver``
-cal         in     calibration mode, from the logic
 vdd, vss    \-     supply
 ==========  =====  ================================================================
 
@@ -122,24 +126,21 @@ input-referred.
 Corner   0.75 V    1.05 V    1.35 V    Slope    Offset    Bow      Rise (LSB)  Fall (LSB)  Kick     Boost
 =======  ========  ========  ========  =======  ========  =======  ==========  ==========  =======  ======
 tt       0.648 V   0.856 V   1.064 V   0.693    0.128 V   -0.4 mV  -0.04       0.04        0.10 pC  1.37 V
-ss       0.634 V   0.832 V   0.936 V   0.503    0.257 V   46 mV    -51         46          0.01 pC  1.37 V
-ff       0.651 V   0.860 V   1.071 V   0.701    0.125 V   -0.9 mV  -0.07       0.06        0.09 pC  1.32 V
+ss       0.646 V   0.852 V   1.059 V   0.687    0.131 V   0.0 mV   -0.08       0.08        0.10 pC  1.36 V
+ff       0.651 V   0.860 V   1.071 V   0.701    0.125 V   -0.9 mV  -0.19       0.18        0.10 pC  1.32 V
 =======  ========  ========  ========  =======  ========  =======  ==========  ==========  =======  ======
 
-The ss and ff rows are the final circuit. The tt row was run before the last two changes to
-``input_select`` (M3 lengthened, M6 widened, M9 added), which touch only the select's own boost.
-At ss the select does not recover its boost after a full-scale rising step, so the bus stops near
-1.16 V and the row fails (doc/failures/input_select_tracking.rst). The path offset at ss, where the
-input arrives in smaller steps during the count, is not affected. Kick is the charge drawn through
-the 1 kOhm source in the first 5 ns of a track at 1.35 V, and boost is the sampling switch's gate
-less the bus at 1.35 V.
+The ss and ff rows are the final circuit, with the clocked input select. The tt row was run with
+the statically boosted select that came before it, which held the ss row 0.12 V low at the top
+(doc/failures/input_select_tracking.rst). Kick is the charge drawn through the 1 kOhm source in the
+first 5 ns of a track at 1.35 V, and boost is the sampling switch's gate less the bus at 1.35 V.
 
 Path offset, ``input_path`` deck. Taps 1, 16 and 31 are each held for two real conversions after
 the tap below them, then ``cal`` falls and the same ideal divider voltages are applied through
 1 kOhm for two conversions each. The offset is the difference of the held values, input-referred
-with the slope of the VIN path, less the tap's own DC error. The ss and ff rows are the final
-circuit except for M9 of ``input_select``. The tt row was run earlier, with the first sizes of the
-plate logic and of the tap switch (smaller boost capacitor, M3 at minimum length).
+with the slope of the VIN path, less the tap's own DC error. These runs used the statically
+boosted select, and the tt row also the first sizes of the plate logic and of the tap switch. The
+convert bench prints the path offset of the final circuit at every corner (``path_offset_lsb``).
 
 =======  ==========  ==========  ==========  ======
 Corner   Tap 1       Tap 16      Tap 31      Slope
@@ -165,41 +166,26 @@ ff       input_tap_step  15, 16, 17, four conversions each  0.051 LSB (tap 15)
 
 Reference string, ``input_reference`` deck at ss: 260 uA while calibrating, 0.09 nA idle, worst
 tap error 0.18 mV (0.077 LSB) at tap 1. The ``input_boost`` deck gives the static boosts (gate less
-tap after 380 ns) below. The select columns were run before M9 was added to ``input_select``.
+tap after 375 ns) below. The conversion bench starts a selected tap switch from these values.
 
-=======  ======  =======  =======  ===============  ===============
-Corner   Tap 0   Tap 16   Tap 32   Select at 0.75   Select at 1.35
-=======  ======  =======  =======  ===============  ===============
-tt       1.33 V  1.49 V   1.62 V   1.23 V           1.47 V
-ss       1.49 V  1.57 V   1.51 V   1.40 V           1.46 V
-ff       1.13 V  1.27 V   1.45 V   1.04 V           1.30 V
-=======  ======  =======  =======  ===============  ===============
+=======  ======  =======  =======
+Corner   Tap 0   Tap 16   Tap 32
+=======  ======  =======  =======
+tt       1.33 V  1.49 V   1.61 V
+ss       1.49 V  1.57 V   1.51 V
+ff       1.13 V  1.27 V   1.45 V
+=======  ======  =======  =======
 
 Terminal voltages
 -----------------
 
-Each deck takes every pair of terminals of every MOSFET below the sampler (and of the tap
-switches that it selects), over all edges after the first conversion, and prints the largest.
-
-=======  ==============  =============  ==========================================
-Corner   Deck            Largest pair   Where
-=======  ==============  =============  ==========================================
-tt       input_step      1.92 V         bootstrap_switch M8 (``transfer``)
-ss       input_path      1.88 V         tap_switch M2 and M4 (``sel_n``)
-ff       input_step      1.98 V         bootstrap_switch M8 (``transfer``), sampler
-                                        plate logic M20 (1.97 V)
-ff       input_path      2.00 V         tap_switch M2 and M4 (``sel_n``)
-ff       input_tap_step  2.00 V         tap_switch M2 and M4 (``sel_n``), sampler
-                                        ``track`` gate M5 to M8 (1.99 V)
-=======  ==============  =============  ==========================================
-
-In every deck the switch devices themselves are far lower: M10 to M12 of the sampling switch
-1.38 to 1.39 V and the tap switch M8 1.49 V (``input_tap_step`` at ff), the select's switch 1.05 V.
-
-The pairs that exceed 1.95 V at ff are in ordinary logic: the local inverters of ``sel`` in the tap switches, the ``track`` gate and
-inverter of the sampler, and the ``transfer`` node of the bootstrap switch (M8). With VDD at 1.89 V
-only 60 mV is left for the coupling bumps of full-swing nodes, and these reach about 0.1 V on the
-100 ps edges of the clock driver with ideal supplies. This is not met yet.
+The ``terminals`` bench of the whole converter judges every pair of terminals of every device at
+ff (README). In the block decks of the statically boosted select, the switch devices themselves
+stayed far below 1.95 V (the sampling switch 1.38 to 1.39 V, the tap switch 1.49 V at ff), and the
+pairs above it were ordinary logic: the local inverters of ``sel`` in the tap switches, the
+``track`` gate of the sampler and the ``transfer`` node of the bootstrap switch, at 1.97 to 2.00 V.
+With VDD at 1.89 V only 60 mV is left for the coupling bumps of full-swing nodes, and these reach
+about 0.1 V on the 100 ps edges of the clock driver.
 
 Floating nodes
 --------------
@@ -212,21 +198,19 @@ Node (in ``elkvco_core``)        Floats                      Start value
 ===============================  ==========================  ===============================
 ``hold``                         every hold                  held value, 0.70 vin + 0.125 V
                                                              (see the transfer table)
-``xsamp.x1.gate``,               in service (``cal`` low)    vin plus the select boost
-``xsamp.x1.top``                                             (boost table)
 ``xref.xK.gate``,                in calibration, for the     tap plus the tap boost
 ``xref.xK.top`` (K = tap + 1)    selected tap                (boost table)
 ===============================  ==========================  ===============================
 
 Everything else is driven in hold. The bootstrap capacitor of the sampling switch is recharged
 through its own devices (top plate at VDD, bottom plate at VSS), and the two plates sit at VREFN
-(``sampled_plate``) and VSS (``shift_plate``). The bottom plate of the selected tap switch and of
-the select sits at its tap or at VIN.
+(``sampled_plate``) and VSS (``shift_plate``). The input select recharges its own capacitor in
+every hold, like the sampling switch. The bottom plate of the selected tap switch sits at its tap.
 
 Not run
 -------
 
-- Mismatch, and the whole converter with this input path (``convert``, ``step``, ``power``).
+- Mismatch of the input path.
 - ``input_tap_step`` at tt and ss, and ``input_reference`` at tt and ff.
 - Leakage of the static boost over a whole 1.7 us tap at ff, 125 C. The ``input_tap_step`` deck
   holds each tap for 400 ns.
