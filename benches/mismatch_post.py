@@ -13,7 +13,7 @@ window = [i for i, t in enumerate(times) if t >= RELEASE_S]
 found = ring.events([times[i] for i in window], [[values[i] for i in window] for values in pairs])
 print(f"mode_errors = {ring.mode_errors(found)}")
 print(f"step_spread_pct = {100 * ring.step_spread(found):.3f}")
-for index, share in enumerate(mismatch.step_shares(found)):
+for index, share in enumerate(ring.step_shares(found)):
     print(f"step_share_{index} = {share:.5f}")
 
 # LATCH INSTANTS

@@ -37,11 +37,29 @@ midpoints (0, 16 and 31) at every corner against a 5 ps reference. A setting tha
 more than one raw code is not used. Bypass (``.options bypass=1``) and a 30 ps ceiling were tried as
 well, because each saves CPU time.
 
-CONVERGENCE_TABLE
+Largest raw-code difference from the 5 ps run over midpoints 0, 16 and 31. The 5 ps codes were
+294, 721 and 1102 at tt, 96, 464 and 834 at ss, and 573, 1016 and 1388 at ff. The runs were made by
+``make convergence`` (``benches/convergence.py``) at tt, ss and ff with the 20 ps, bypass and 30 ps
+candidates. The 10 and 14 ps points at ff, and the 20 ps points at tt, were converted by the same
+runner with the same start state in separate runs, and at tt the bypass run of midpoint 16 did not
+finish before the run was stopped.
+
+=====================  =====  =====  =====
+Setting                tt     ss     ff
+=====================  =====  =====  =====
+10 ps                  \-     \-     1
+14 ps                  \-     \-     2
+20 ps                  1      0      4
+20 ps with bypass      2      2      5
+30 ps with bypass      5      3      7
+=====================  =====  =====  =====
+
+We use 20 ps at tt and ss and 10 ps at ff.
 
 At ff, with the ring at about 1.1 GHz at the top midpoint (58 ps a phase step), 20 ps loses four raw
-codes, a gain error of 0.3% that grows with frequency. Bypass moved codes by up to two at every
-setting, so it is not used. The chosen steps are in ``bench.STEP_PS``.
+codes, a gain error of 0.3% that grows with frequency. Bypass moved codes by two or more at every
+corner, so it is not used. The chosen steps are in ``bench.STEP_PS``. The alignment bench keeps
+20 ps at every corner, because its figure is a 16-code counter slip and not the code itself.
 
 Cost
 ----

@@ -1,4 +1,3 @@
-"""Step shares of the ring and sampling instants of the fine quantizer's latches, from the mismatch deck."""
 import math
 
 from elkvco.measure import MeasureError
@@ -7,23 +6,6 @@ from elkvco.ring import PHASE_PAIRS, STEPS
 RECORD_WORDS = 7
 VALID_LOW = 0.1
 VALID_HIGH = 0.9
-
-
-def step_shares(found, skip=STEPS):
-    """Mean time of each of the 16 steps over the mean step, after the first period."""
-    steady = found[skip:]
-    if len(steady) < STEPS + 1:
-        raise MeasureError("fewer than a period of steady steps")
-    sums = [0.0] * STEPS
-    counts = [0] * STEPS
-    for (t0, index), (t1, _) in zip(steady, steady[1:]):
-        sums[index] += t1 - t0
-        counts[index] += 1
-    if not all(counts):
-        raise MeasureError("some steps never occurred")
-    means = [s / c for s, c in zip(sums, counts)]
-    average = sum(means) / STEPS
-    return [m / average for m in means]
 
 
 def read_strobes(lines):

@@ -48,8 +48,8 @@ def mode_errors(found, minimum_events=STEPS):
     return errors
 
 
-def step_spread(found, skip=STEPS):
-    """Spread of the mean time of each of the 16 steps, as (max - min) / mean, after the first period."""
+def step_shares(found, skip=STEPS):
+    """Mean time of each of the 16 steps over the mean step, after the first period."""
     steady = found[skip:]
     if len(steady) < STEPS + 1:
         raise MeasureError("fewer than a period of steady steps")
@@ -58,11 +58,17 @@ def step_spread(found, skip=STEPS):
     for (t0, index), (t1, _) in zip(steady, steady[1:]):
         sums[index] += t1 - t0
         counts[index] += 1
-    means = [s / c for s, c in zip(sums, counts) if c]
-    if len(means) != STEPS:
+    if not all(counts):
         raise MeasureError("some steps never occurred")
+    means = [s / c for s, c in zip(sums, counts)]
     average = sum(means) / STEPS
-    return (max(means) - min(means)) / average
+    return [m / average for m in means]
+
+
+def step_spread(found, skip=STEPS):
+    """Spread of the 16 mean step times, as (max - min) / mean, after the first period."""
+    shares = step_shares(found, skip)
+    return max(shares) - min(shares)
 
 
 def read_columns(path, columns):

@@ -1,6 +1,6 @@
 import pytest
 
-from elkvco import mismatch
+from elkvco import mismatch, ring
 from elkvco.measure import MeasureError
 
 SUPPLY = 1.8
@@ -26,7 +26,7 @@ def test_step_shares_known_pattern():
         for index, length in enumerate(durations):
             found.append((t, index))
             t += length
-    shares = mismatch.step_shares(found)
+    shares = ring.step_shares(found)
     assert shares[0] == pytest.approx(2 / (17 / 16))
     assert shares[1] == pytest.approx(1 / (17 / 16))
     assert sum(shares) == pytest.approx(16)
@@ -34,7 +34,7 @@ def test_step_shares_known_pattern():
 
 def test_step_shares_short_run_fails():
     with pytest.raises(MeasureError):
-        mismatch.step_shares([(float(i), i % 16) for i in range(20)])
+        ring.step_shares([(float(i), i % 16) for i in range(20)])
 
 
 # STROBE RECORDS
