@@ -15,12 +15,11 @@ print(f"# {len(found)} devices", file=sys.stderr)
 
 # SWITCH EDGES
 # The top tap just selected, and full-scale steps both ways through the VIN path, which also run
-# the ring and counters at the top of the range. The uic start is left out.
-conversions = [
-    bench.tap_change(32),
-    bench.step("rise", bench.VREFN, bench.VREFN + 255 * LSB),
-    bench.step("fall", bench.VREFP, bench.VREFN),
-]
+# the ring and counters at the top of the range. The uic start is left out. The bound is judged at
+# ff, so the other corners run the rising step alone.
+conversions = [bench.step("rise", bench.VREFN, bench.VREFN + 255 * LSB)]
+if os.environ["SIGNOFF_CORNER"] == "ff":
+    conversions += [bench.tap_change(32), bench.step("fall", bench.VREFP, bench.VREFN)]
 probe = terminals.control_lines(found, start_ns=1.0)
 results = bench.run_all(conversions, os.environ["SIGNOFF_DIR"], probe=probe)
 
