@@ -55,7 +55,9 @@ so.
      - Enables open while the clear is held, 1.6 to 1.9 ns after it, and the ring is released
        about 1.5 ns after the bottom-plate step.
      - ``readout`` block decks (no count from the enable-while-clear sequence); ``function`` and
-       ``alignment``.
+       ``alignment``. The ``alignment`` bench of the README's CI run shows count_b one period high
+       at ff with the gate at 0.65 V, so the runt is back with the new counters and the row is
+       pending.
    * - D6
      - A full-scale step to 1.35 V maps beyond tap 32, so the code wraps.
      - serious
@@ -69,8 +71,8 @@ so.
      - Conversions start from an operating point near the end of track (taps from the previous
        tap); one ngspice process and folder a conversion, all cores busy; the step is chosen by a
        convergence check; the overrun is stated in the README.
-     - The README records 94.7 s a conversion at tt and 2079 s for the whole CI run on a clean
-       clone; alignment and the midpoints at ss and ff run outside CI.
+     - The README records the CPU time a conversion at every corner and the CI time. The midpoints
+       at ss and ff run in make corners, outside CI.
    * - D8
      - The model's count window differs from the transistors' by the release and PHIBUF delays.
      - serious
@@ -138,7 +140,8 @@ so.
      - fatal at ff
      - A replica pulsed_buffer on the PHIBUF net closes the gate through its own latch (doc/timing.rst).
      - ``alignment`` bench at every corner in CI (decode_errors, counter_gate_skew_steps). The skew
-       is 1.49 to 1.63 steps late, against one step, and stays on the pending list.
+       is 1.49 to 1.64 steps late, against one step, and stays on the pending list. The CI run of
+       the README found 2 decode errors at ff at the bottom of the range (D5).
    * - R3
      - The VIN and calibration paths held the same voltage 2.8 mV apart.
      - fatal
@@ -177,8 +180,9 @@ so.
      - serious
      - Switch wells tied to their own nodes; the bootstrap capacitor boosts to about 0.75 VDD.
      - ``terminals`` bench (every device of the converter, generated from the netlist) with
-       ``tests/test_terminals.py``. The logic nodes still overshoot above 1.95 V at ff, so the row
-       stays on the pending list.
+       ``tests/test_terminals.py``. At ff the stack nodes of the break-link inverters in ring cells 1
+       and 2 reach 2.59 V and a clock_driver delay node 2.33 V (README's CI run), so the row stays on
+       the pending list.
    * - V1
      - No shift alone fits the input into the tail's window at ss.
      - fatal at ss

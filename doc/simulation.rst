@@ -64,4 +64,11 @@ corner, so it is not used. The chosen steps are in ``bench.STEP_PS``. The alignm
 Cost
 ----
 
-COST_TEXT
+A profile of the first 12 ns of a top-midpoint conversion at ff, run alone, took 1,533 Newton
+iterations in 8.4 s (5.5 ms an iteration, 70% of it in device load). The same deck over 40 ns, with
+twelve other simulations on the eight cores, took 13.3 ms an iteration. A whole conversion at 20 ps
+is about 5,000 time points and 17,000 iterations, about 95 s alone. In the CI run named in the README
+the conversions took 134 s of CPU at tt, 154 s at ss and 247 s at ff (10 ps), against a budget of
+60 s at tt. The budget is not met and stays on the pending list. The levers measured here are
+exhausted (bypass and a coarser step move codes), so the next ones are fewer devices (the 33 tap
+switches are 264 of the 1,064) and a shorter run.

@@ -31,3 +31,4 @@ for each fF of plain capacitance (8% with 1.25 fF in the same scratch runs), so 
 the counters. Clock shifter input pairs a quarter of the present width would leave roughly 10 to
 13%, and a load of about 1 fF on each of the other 14 phases would take up most of the rest for
 about 5% of the slope. That change is in the readout block, and the ring core keeps its port list.
+It is not applied yet, and the mismatch run adds to the spread (doc/failures/step_spread_mismatch.rst).
