@@ -61,7 +61,7 @@ tt and ff come from `signoff sim signoff/elkvco.toml step` runs of the same comm
 | Conversions out of order, 33 taps and 32 midpoints, tt | 0 | 0 | CI run |
 | INL at the 32 midpoints after calibration, tt | within 1.0 LSB (extracted core) | 0.444 LSB on the schematic | CI run |
 | Fewest raw codes in a segment | at least 16 (extracted core) | 24 at tt, 17 at ss, 23 at ff, on the schematic (met there, design target 22) | CI run |
-| First conversion after a full-scale step | within 1 LSB | 0 LSB at ss, 0.333 LSB at tt, STEP_FF at ff | CI run (ss); step bench runs (tt, ff) |
+| First conversion after a full-scale step | within 1 LSB | 0 LSB at ss, 0.333 LSB at tt, 0 LSB at ff | CI run (ss); step bench runs (tt, ff) |
 | Ring start from reset, bottom, middle and top | 0 steps out of order | 0 at tt, ss and ff | CI run |
 | Decode errors over one ring period, both ends (project row) | 0 | 0 at tt and ss, 2 at ff (bottom, unmet) | CI run |
 | Terminal pairs, every device, ff (project row) | at most 1.95 V | 2.59 V (unmet): stack nodes of the break-link inverters in ring cells 1 and 2, then 2.33 V in clock_driver | CI run |
