@@ -76,8 +76,15 @@ ff      0.856         1.63             0
 
 The skew is 1.49 to 1.63 steps where the target is one step, so the target is not met. Most of it
 is the replica latch's own pull-down discharging the gate wire; a buffer after the latch was tried
-and added 18 ps at ff (``timing_driver`` deck). The decode margin is four steps, and the sweep of
-the count end shows it intact at every corner: each quarter period adds exactly four raw codes.
+and added 18 ps at ff (``timing_driver`` deck). The decode margin is four steps, and at the top of
+the range the sweep of the count end shows it intact at every corner: each quarter period adds
+exactly four raw codes.
+
+The CI run of the README, with the final ring core, found 2 decode errors at ff at the bottom of the
+range (tail gate 0.65 V, period 2.12 ns). The second conversion read 568, 572, 592, 596 and 584
+across the sweep instead of 568 to 584 in steps of four. The two high codes sit at P = 0 and 4,
+where the decode takes count_b, so count_b counted one edge too many, which is the runt at the
+start of the count of design review D5. This is not fixed yet, and the row is on the pending list.
 
 Alignment bench
 ---------------
