@@ -53,7 +53,7 @@ beside it.
 The CI run named below is `.ci/run` on a clean clone of commit "CI converts the taps alone at ss
 and ff" (the commit before the documents were updated), which ended SIGNOFF FAIL: the step bench
 timed out at tt and ff while waiting for cores, and the alignment row missed at ff. The step rows at
-tt and ff come from `signoff sim signoff/elkvco.toml step` runs of the same commit.
+tt and ff come from `signoff sim signoff/elkvco.toml step` runs with the same cells and benches.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
