@@ -1,5 +1,4 @@
 import os
-import re
 import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,6 @@ TIMEOUT_S = 3600
 STEPS_PER_PERIOD = 16
 ENDS = (("bottom", 0.65), ("top", 1.07))
 
-RESULT = re.compile(r"^result_(\w+) = (\S+)\s*$")
 
 
 class AlignmentError(ValueError):
@@ -84,7 +82,7 @@ def run_one(conversion, folder, header, netlist, root, vdd):
 
     values = {}
     for line in text.splitlines():
-        match = RESULT.match(line.strip())
+        match = bench.RESULT.match(line.strip())
         if match:
             values[match.group(1)] = float(match.group(2))
     if code != 0:

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from elkvco.bench import bus, vector, wrap
+from elkvco.bench import RAW_BITS, bus, vector, wrap
 
 CLOCK_NS = 20
 COUNT_NS = 80
@@ -9,7 +9,6 @@ COUNT_NS = 80
 FIRST_CLOCK_NS = 6
 SOURCE_OHMS = 1000
 HOLD_FARADS = 1.5e-12
-RAW_BITS = 11
 LATCHES = 8
 
 # first release after the transient starts, past the spike of the uic start
