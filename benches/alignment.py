@@ -14,7 +14,6 @@ STEPS_PER_PERIOD = 16
 ENDS = (("bottom", 0.65), ("top", 1.07))
 
 
-
 class AlignmentError(ValueError):
     pass
 
