@@ -7,9 +7,10 @@ E {}
 C {ipin.sym} -700 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -700 -260 0 0 {name=p2 lab=inn}
 C {ipin.sym} -700 -220 0 0 {name=p3 lab=en}
-C {opin.sym} -700 -180 0 0 {name=p4 lab=clk}
-C {iopin.sym} -700 -140 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -700 -100 0 0 {name=p6 lab=vss}
+C {ipin.sym} -700 -180 0 0 {name=p4 lab=en_n}
+C {opin.sym} -700 -140 0 0 {name=p5 lab=clk}
+C {iopin.sym} -700 -100 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -700 -60 0 0 {name=p7 lab=vss}
 T {DIFFERENTIAL INPUT} -380 -410 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -300 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -330 0 0 {name=l1 lab=sense}
@@ -44,10 +45,16 @@ C {lab_pin.sym} -280 0 0 0 {name=l20 lab=vss}
 T {long, sets the tail current} -340 46 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -60 0 0 0 {name=M6 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 -30 0 0 {name=l21 lab=common}
-C {lab_pin.sym} -40 30 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} -40 30 0 0 {name=l22 lab=hold_stack}
 C {lab_pin.sym} -80 0 0 1 {name=l23 lab=clk}
 C {lab_pin.sym} -40 0 0 0 {name=l24 lab=vss}
-T {holds tail on while clk high} -100 46 0 0 0.15 0.15 {}
+T {as M5, ends a started pulse} -100 46 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 100 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -40 70 0 0 {name=l41 lab=hold_stack}
+C {lab_pin.sym} -40 130 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} -80 100 0 1 {name=l43 lab=en_n}
+C {lab_pin.sym} -40 100 0 0 {name=l44 lab=vss}
+T {minimum, M6 limits the current} -100 146 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 180 0 0 0 {name=M9 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 200 30 0 0 {name=l26 lab=keep_stack}

@@ -30,17 +30,32 @@ C {lab_pin.sym} -480 -400 0 0 {name=l1 lab=ph1}
 C {lab_pin.sym} -480 -380 0 0 {name=l2 lab=ph2}
 C {lab_pin.sym} -480 -360 0 0 {name=l3 lab=en}
 C {lab_pin.sym} -320 -400 0 1 {name=l4 lab=clk_a}
-C {lab_pin.sym} -480 -340 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} -480 -320 0 0 {name=l6 lab=vss}
-T {rises with ph1} -460 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} -480 -340 0 0 {name=l5 lab=en_n}
+C {lab_pin.sym} -480 -320 0 0 {name=l6 lab=vdd}
+C {lab_pin.sym} -480 -300 0 0 {name=l17 lab=vss}
+T {rises with ph1} -460 -250 0 0 0.2 0.2 {}
 C {clock_shifter.sym} -80 -400 0 0 {name=x2}
 C {lab_pin.sym} -160 -400 0 0 {name=l7 lab=ph2}
 C {lab_pin.sym} -160 -380 0 0 {name=l8 lab=ph1}
 C {lab_pin.sym} -160 -360 0 0 {name=l9 lab=en}
 C {lab_pin.sym} 0 -400 0 1 {name=l10 lab=clk_b}
-C {lab_pin.sym} -160 -340 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} -160 -320 0 0 {name=l12 lab=vss}
-T {rises with ph2} -140 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} -160 -340 0 0 {name=l11 lab=en_n}
+C {lab_pin.sym} -160 -320 0 0 {name=l12 lab=vdd}
+C {lab_pin.sym} -160 -300 0 0 {name=l18 lab=vss}
+T {rises with ph2} -140 -250 0 0 0.2 0.2 {}
+T {GATE COMPLEMENT} -480 -660 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -560 0 0 {name=M1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 -590 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} -380 -530 0 0 {name=l20 lab=en_n}
+C {lab_pin.sym} -420 -560 0 1 {name=l21 lab=en}
+C {lab_pin.sym} -380 -560 0 0 {name=l22 lab=vdd}
+T {minimum, two small gates} -440 -514 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -160 -560 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -140 -590 0 0 {name=l23 lab=en_n}
+C {lab_pin.sym} -140 -530 0 0 {name=l24 lab=vss}
+C {lab_pin.sym} -180 -560 0 1 {name=l25 lab=en}
+C {lab_pin.sym} -140 -560 0 0 {name=l26 lab=vss}
+T {minimum, two small gates} -200 -514 0 0 0.15 0.15 {}
 C {capa.sym} 240 -400 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 240 -430 0 1 {name=l13 lab=ph1}
 C {lab_pin.sym} 240 -370 0 1 {name=l14 lab=vss}
@@ -149,3 +164,12 @@ C {lab_pin.sym} 1600 200 0 0 {name=l195 lab=cb6}
 C {lab_pin.sym} 1600 220 0 0 {name=l196 lab=cb6_b}
 C {lab_pin.sym} 1440 240 0 1 {name=l197 lab=vdd}
 C {lab_pin.sym} 1440 260 0 1 {name=l198 lab=vss}
+T {RESET LEVEL OF PH1} 160 -660 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -560 0 0 {name=M3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 -590 0 0 {name=l27 lab=ph1}
+C {lab_pin.sym} 260 -530 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 220 -560 0 1 {name=l29 lab=clr}
+C {lab_pin.sym} 260 -560 0 0 {name=l30 lab=vss}
+T {minimum, empties ph1 and the ring tail} 200 -514 0 0 0.15 0.15 {}
+T {The ring resets ph1 only to its tail node, which settles slowly at the bottom of the range.} 160 -480 0 0 0.15 0.15 {}
+T {Pulling ph1 down during the clear keeps it under ph2 at the release, so clk_a is low there.} 160 -460 0 0 0.15 0.15 {}

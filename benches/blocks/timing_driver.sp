@@ -71,6 +71,17 @@ cl_cnt_clr cnt_clr 0 40f
 set num_threads=1
 save vdd phis_req count_enable count_clear trk_vin trk_cal bp rst rstb phibuf cnt_en cnt_clr i(vdriver)
 + xfq.x1.out_a xfq.x8.out_b
+* EVERY NODE OF CLOCK_DRIVER FOR THE PAIR CHECK
+save bp cal cnt_clr cnt_en count_clear phibuf phis_req rst
++ rstb trk_cal trk_vin vdd_driver xdut.bp_n xdut.bpg_mid xdut.cal_n xdut.cal_track_n
++ xdut.clear_n xdut.gate_n xdut.gate_stack xdut.hd1 xdut.hd1_bottom xdut.hd1_top xdut.hd2_bottom xdut.hd2_top
++ xdut.hd3 xdut.hd3_bottom xdut.hd3_top xdut.hd4 xdut.hd4_bottom xdut.hd4_top xdut.hd5 xdut.hd5_bottom
++ xdut.hd5_top xdut.hold_late xdut.pb_tap xdut.pbd1 xdut.pbd1_bottom xdut.pbd1_top xdut.pbd2 xdut.pbd2_bottom
++ xdut.pbd2_top xdut.pbd3 xdut.pbd3_bottom xdut.pbd3_top xdut.pbd4 xdut.pbg_mid xdut.pblate_n xdut.pbpulse_n
++ xdut.pulse_done xdut.pulse_done_n xdut.release_late xdut.rep_drain_a xdut.rep_drain_b xdut.rep_latch_tail xdut.rep_out_a xdut.rep_out_b
++ xdut.rep_phibuf_b xdut.rep_strobe xdut.rep_tail xdut.reset_a xdut.reset_b xdut.reset_n xdut.rsg_mid xdut.tcg_mid1
++ xdut.tcg_mid2 xdut.tvg_mid1 xdut.tvg_mid2 xdut.tw1 xdut.tw2 xdut.tw2_bottom xdut.tw2_top xdut.twg_mid
++ xdut.vin_n xdut.window
 tran 2p 225n 0 5p
 
 * LEVELS
@@ -200,5 +211,539 @@ echo "rst_fall_ps = $&rst_fall_ps"
 echo "rstb_fall_ps = $&rstb_fall_ps"
 echo "rstb_rise_ps = $&rstb_rise_ps"
 echo "supply_ua = $&supply_ua"
+
+* TERMINAL PAIRS
+* Every pair of terminals of every clock_driver device after the first nanosecond. The list
+* comes from the netlist of clock_driver and must be made again when the cell changes.
+let window = time ge 1e-9
+let pair_max = 0
+let across = 0
+let across = vecmax(abs(0 - v(vdd_driver)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.pbd1_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.pbd1_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.pbd1_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.pbd1_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.pbd2_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.pbd2_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.pbd2_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.pbd2_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.pbd3_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.pbd3_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.pbd3_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.pbd3_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.pbd3)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.pbd4)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pbd3) - v(xdut.pbd4)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.pbd3)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.pbd4)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.pblate_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pbd4) - v(xdut.pblate_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.pblate_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.pb_tap)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pb_tap) - v(xdut.pblate_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.pb_tap)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phis_req) - v(vdd_driver)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phis_req) - v(xdut.pbpulse_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.pbpulse_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pblate_n) - v(xdut.pbpulse_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(phis_req)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.pbg_mid)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.pbpulse_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phis_req) - v(xdut.pbg_mid)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pbg_mid) - v(xdut.pbpulse_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pbg_mid) - v(xdut.pblate_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phibuf) - v(vdd_driver)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phibuf) - v(xdut.pbpulse_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(phibuf)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.rep_drain_a)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.rep_tail)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.rep_drain_a) - v(xdut.rep_tail)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.rep_drain_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.rep_drain_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.rep_tail)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.rep_drain_b) - v(xdut.rep_tail)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.rep_strobe)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.rep_strobe) - v(xdut.rep_tail)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.rep_drain_a)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.rep_strobe)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.rep_drain_a) - v(xdut.rep_strobe)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.rep_drain_b) - v(xdut.rep_strobe)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.rep_latch_tail)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.rep_phibuf_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.rep_latch_tail) - v(xdut.rep_phibuf_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.rep_out_a)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.rep_out_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.rep_latch_tail) - v(xdut.rep_out_a)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.rep_latch_tail) - v(xdut.rep_out_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.rep_out_a) - v(xdut.rep_out_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.rep_out_a)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.rep_out_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.rep_drain_a) - v(xdut.rep_out_a)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.rep_drain_b) - v(xdut.rep_out_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phibuf) - v(xdut.rep_phibuf_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.rep_phibuf_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.rep_phibuf_b) - v(xdut.rep_strobe)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(cnt_en)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(cnt_en) - v(xdut.rep_out_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.gate_stack)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.gate_stack) - v(xdut.rep_out_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(cnt_en) - v(vdd_driver)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(cnt_en) - v(xdut.gate_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(cnt_en) - v(xdut.gate_stack)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.gate_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.gate_n) - v(xdut.gate_stack)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.gate_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(cnt_clr)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(cnt_clr) - v(xdut.gate_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(count_clear) - v(vdd_driver)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(count_clear) - v(xdut.clear_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.clear_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(count_clear)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.clear_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(cnt_clr) - v(vdd_driver)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(cnt_clr) - v(xdut.clear_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.tw1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pb_tap) - v(xdut.tw1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.tw1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.tw2_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.tw2_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.tw2_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.tw2_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.pulse_done_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.tw2)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pulse_done_n) - v(xdut.tw2)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.pulse_done_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.tw2)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.pulse_done)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pulse_done) - v(xdut.pulse_done_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.pulse_done)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phis_req) - v(xdut.window)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.window)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pulse_done_n) - v(xdut.window)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.twg_mid)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.window)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phis_req) - v(xdut.twg_mid)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.twg_mid) - v(xdut.window)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pulse_done_n) - v(xdut.twg_mid)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(cal) - v(vdd_driver)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(cal) - v(xdut.cal_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.cal_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(cal)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.cal_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phis_req) - v(xdut.vin_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.vin_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pulse_done) - v(xdut.vin_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.cal_n) - v(xdut.vin_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.tvg_mid1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.vin_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phis_req) - v(xdut.tvg_mid1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.tvg_mid1) - v(xdut.vin_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.tvg_mid2)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pulse_done) - v(xdut.tvg_mid1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pulse_done) - v(xdut.tvg_mid2)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.tvg_mid1) - v(xdut.tvg_mid2)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.cal_n) - v(xdut.tvg_mid2)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(trk_vin) - v(vdd_driver)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(trk_vin) - v(xdut.vin_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(trk_vin)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phis_req) - v(xdut.cal_track_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.cal_track_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.cal_track_n) - v(xdut.pulse_done)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(cal) - v(xdut.cal_track_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.cal_track_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.tcg_mid1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phis_req) - v(xdut.tcg_mid1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.cal_track_n) - v(xdut.tcg_mid1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.tcg_mid2)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pulse_done) - v(xdut.tcg_mid1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pulse_done) - v(xdut.tcg_mid2)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.tcg_mid1) - v(xdut.tcg_mid2)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(cal) - v(xdut.tcg_mid2)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(trk_cal) - v(vdd_driver)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(trk_cal) - v(xdut.cal_track_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(trk_cal)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.hd1_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.hd1_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.hd1_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.hd1_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.hd2_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.hd2_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.hd2_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.hd2_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.hd3_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.hd3_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.hd3_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.hd3_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.hd4_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.hd4_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.hd4_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.hd4_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.hd5_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.hd5_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.hd5_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.hd5_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.hd5)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.release_late)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd5) - v(xdut.release_late)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.hd5)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.release_late)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.bp_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.hold_late)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.bp_n) - v(xdut.hold_late)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.bp_n) - v(xdut.window)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.bp_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.bpg_mid)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.hold_late)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.bp_n) - v(xdut.bpg_mid)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.bpg_mid) - v(xdut.hold_late)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.bpg_mid) - v(xdut.window)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(bp) - v(vdd_driver)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(bp) - v(xdut.bp_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(bp)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.reset_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.release_late) - v(xdut.reset_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.reset_n) - v(xdut.window)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.reset_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.rsg_mid)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.release_late) - v(xdut.rsg_mid)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.reset_n) - v(xdut.rsg_mid)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.rsg_mid) - v(xdut.window)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.reset_a)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.reset_a) - v(xdut.reset_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.reset_a)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.reset_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.reset_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.reset_b) - v(xdut.reset_n)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.reset_a) - v(xdut.reset_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(rst) - v(vdd_driver)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(rst) - v(xdut.reset_b)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(rst)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(rstb) - v(vdd_driver)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(rstb) - v(xdut.reset_a)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(rstb)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phis_req) - v(xdut.pbd1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phis_req) - v(xdut.pbd1_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.pbd1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pbd1) - v(xdut.pbd1_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.pbd1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phis_req) - v(xdut.pbd1_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pbd1) - v(xdut.pbd1_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.pbd2)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pbd1) - v(xdut.pbd2)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pbd1) - v(xdut.pbd2_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pbd2) - v(xdut.pbd2_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.pbd2)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pbd1) - v(xdut.pbd2_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pbd2) - v(xdut.pbd2_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pbd2) - v(xdut.pbd3)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pbd2) - v(xdut.pbd3_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pbd3) - v(xdut.pbd3_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pbd2) - v(xdut.pbd3_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.pbd3) - v(xdut.pbd3_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phis_req) - v(xdut.hd1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phis_req) - v(xdut.hd1_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.hd1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd1) - v(xdut.hd1_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.hd1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(phis_req) - v(xdut.hd1_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd1) - v(xdut.hd1_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd1) - v(xdut.hd2_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd1) - v(xdut.hold_late)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd2_top) - v(xdut.hold_late)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd1) - v(xdut.hd2_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd2_bottom) - v(xdut.hold_late)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.hd3)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd3) - v(xdut.hd3_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd3) - v(xdut.hold_late)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd3_top) - v(xdut.hold_late)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.hd3)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd3) - v(xdut.hd3_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd3_bottom) - v(xdut.hold_late)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.hd4)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd3) - v(xdut.hd4)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd3) - v(xdut.hd4_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd4) - v(xdut.hd4_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.hd4)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd3) - v(xdut.hd4_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd4) - v(xdut.hd4_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd4) - v(xdut.hd5)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd4) - v(xdut.hd5_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd5) - v(xdut.hd5_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd4) - v(xdut.hd5_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.hd5) - v(xdut.hd5_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.tw1) - v(xdut.tw2)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.tw1) - v(xdut.tw2_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.tw2) - v(xdut.tw2_top)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.tw1) - v(xdut.tw2_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(xdut.tw2) - v(xdut.tw2_bottom)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.tvg_mid1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.tcg_mid1)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.bpg_mid)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(v(vdd_driver) - v(xdut.rsg_mid)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+let across = vecmax(abs(0 - v(xdut.rep_latch_tail)) * window)
+let pair_max = pair_max + (across - pair_max) * (across gt pair_max)
+echo "driver_max_pair_v = $&pair_max"
 .endc
 .end
