@@ -211,6 +211,10 @@ so.
    * - X1
      - Crossed corners (ss at 125 C, ff at -40 C, ff at 1.71 V and 125 C, passives crossed against
        the transistors).
-     - open
-     - Not run yet.
-     - Listed in signoff/pending as crossed_corners.
+     - serious at ff, -40 C
+     - The block testbenches ran once at each crossing (``make crossed``, doc/crossed_corners.rst).
+       The counters lost count at 1.3 GHz at ff, -40 C, which the alignment bench saw as 2 decode
+       errors at the top of the range. Every crossing put counter nodes above 1.95 V, and at ss,
+       125 C the top segment of the ring held 17.3 codes on the block deck, close to the bound.
+     - Project row ``alignment_cold`` (the alignment bench at ff, -40 C) in CI, on the pending list
+       until the counters are mended. The terminal pairs stay on the pending list.
