@@ -36,12 +36,12 @@ C {lab_pin.sym} 1280 -300 0 0 {name=ls29 lab=select_delay2}
 C {lab_pin.sym} 1320 -330 0 1 {name=ls30 lab=select_delay3}
 C {lab_pin.sym} 1320 -300 0 1 {name=ls31 lab=vss}
 C {lab_pin.sym} 1320 -270 0 1 {name=ls32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -300 0 0 {name=Ms7 W=0.84 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -300 0 0 {name=Ms7 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 -300 0 0 {name=ls33 lab=select_delay3}
 C {lab_pin.sym} 1580 -330 0 1 {name=ls34 lab=vdd}
 C {lab_pin.sym} 1580 -300 0 1 {name=ls35 lab=vdd}
 C {lab_pin.sym} 1580 -270 0 1 {name=ls36 lab=select_track}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 -300 0 0 {name=Ms8 W=0.42 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 -300 0 0 {name=Ms8 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1800 -300 0 0 {name=ls37 lab=select_delay3}
 C {lab_pin.sym} 1840 -330 0 1 {name=ls38 lab=select_track}
 C {lab_pin.sym} 1840 -300 0 1 {name=ls39 lab=vss}
@@ -230,3 +230,16 @@ C {ipin.sym} -600 -700 0 0 {name=p6 lab=trk_cal}
 C {ipin.sym} -600 -660 0 0 {name=p7 lab=bp}
 C {iopin.sym} -600 -580 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -600 -540 0 0 {name=p10 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -120 0 0 {name=Cs1 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 260 -150 0 1 {name=lc1a lab=select_delay1}
+C {lab_pin.sym} 260 -90 0 1 {name=lc1b lab=vss}
+T {32 fF, keeps the Miller kick of the next edge under 0.05 V} 200 -75 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -120 0 0 {name=Cs2 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 780 -150 0 1 {name=lc2a lab=select_delay2}
+C {lab_pin.sym} 780 -90 0 1 {name=lc2b lab=vss}
+T {32 fF, keeps the Miller kick of the next edge under 0.05 V} 720 -75 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -120 0 0 {name=Cs3 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -150 0 1 {name=lc3a lab=select_delay3}
+C {lab_pin.sym} 1300 -90 0 1 {name=lc3b lab=vss}
+T {32 fF, keeps the Miller kick of the next edge under 0.05 V} 1240 -75 0 0 0.15 0.15 {}
+T {strong, the switch well on trk kicks back} 1500 -220 0 0 0.15 0.15 {}

@@ -121,6 +121,19 @@ def sweep_errors(codes):
     return bad
 
 
+def held_offsets(tap_held, vin_held, gain, lsb_volts):
+    """Held voltage through the VIN path less that through the tap, in input LSB.
+
+    A raw code is about 0.3 LSB, so the held voltages resolve an offset that the codes can't.
+    """
+    if len(tap_held) != len(vin_held) or not tap_held:
+        raise MeasureError("each tap needs one held value through the VIN path")
+    if not gain > 0 or not lsb_volts > 0:
+        raise MeasureError(f"gain {gain!r} and LSB {lsb_volts!r} must be positive")
+    return [(_check_code(vin, "VIN held value") - _check_code(tap, "tap held value")) / (gain * lsb_volts)
+            for tap, vin in zip(tap_held, vin_held)]
+
+
 def path_offsets(tap_codes, taps, vin_codes):
     """Held through the VIN path against the same voltage through its tap, in LSB at the local slope."""
     values = [_check_code(code, f"tap {k}") for k, code in enumerate(tap_codes)]

@@ -187,3 +187,22 @@ def test_path_offset_uses_the_local_slope():
 def test_path_offset_refuses_missing_or_garbled_input(taps, points, codes):
     with pytest.raises(measure.MeasureError):
         measure.path_offsets(taps, points, codes)
+
+
+def test_held_offset_in_input_lsb_with_its_sign():
+    lsb = 0.6 / 256
+    offsets = measure.held_offsets([0.66, 0.85, 1.05], [0.66 + 0.7 * lsb, 0.85, 1.05 - 1.4 * lsb], 0.7, lsb)
+    assert offsets == pytest.approx([1.0, 0.0, -2.0])
+    assert measure.worst(offsets) == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("taps, vins, gain", [
+    ([0.66, 0.85], [0.66], 0.7),
+    ([], [], 0.7),
+    ([0.66], [None], 0.7),
+    ([0.66], [float("nan")], 0.7),
+    ([0.66], [0.66], 0.0),
+])
+def test_held_offset_refuses_missing_or_garbled_input(taps, vins, gain):
+    with pytest.raises(measure.MeasureError):
+        measure.held_offsets(taps, vins, gain, 0.6 / 256)
