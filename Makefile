@@ -6,9 +6,9 @@ SYMBOLS := $(wildcard cells/*.sym)
 RTL := rtl/elkvco_sequencer.sv rtl/elkvco_decode.sv rtl/elkvco_cosim.sv
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlist rtl test typ corners convergence mc core model signoff blocks clean
+.PHONY: all netlist rtl test typ corners convergence mc core model signoff blocks crossed clean
 
-all: netlist rtl
+all: netlist rtl core
 
 # BUILD
 netlist: build/spice/.done
@@ -54,7 +54,15 @@ mc: all
 	$(SIGNOFF) sim benches/mismatch.toml mismatch --corner ff --samples 10 --at temp=-40 -j 4 --out build/mc/ff_cold
 	$(SIGNOFF) sim benches/mismatch.toml mismatch --corner ff --samples 10 --at temp=125 -j 4 --out build/mc/ff_hot
 
-core model:
+core: build/layout/ring_core.mag
+
+build/layout/ring_core.mag: layout/ring_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring_core.tcl </dev/null
+	test -f build/layout/ring_core.gds
+
+model:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
@@ -65,6 +73,25 @@ signoff: all
 blocks: all
 	$(SIGNOFF) sim benches/blocks/ring.toml ring_sweep --corner tt
 	$(SIGNOFF) sim benches/blocks/ring.toml ring_sweep --corner ss
+
+# CROSSED CORNERS
+# The netlists and block decks are copied first, so that a cell or deck edited during the runs
+# reaches none of them. The alignment bench takes one core, to hold two ngspice runs at a time.
+CROSSED_CORNERS := ff_cold ss_hot ff_low_hot ss_passives_low ff_passives_high
+CROSSED_BENCHES := readout_count readout_quantizer ring_sweep input_step timing_driver input_reference input_boost
+CROSSED_RUNS := alignment:ff_cold $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),$(bench):$(corner)))
+
+crossed: all
+	rm -rf build/crossed
+	mkdir -p build/crossed
+	cp -a build/spice build/crossed/spice
+	cp -a benches/blocks build/crossed/blocks
+	printf '%s\n' $(CROSSED_RUNS) | ALIGNMENT_WORKERS=1 xargs -P 2 -n 1 sh -c '\
+	  bench=$${0%%:*}; corner=$${0#*:}; run=build/crossed/$${bench}_$$corner; \
+	  if $(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner --out $$run \
+	      -D netlist=build/crossed/spice -D blocks=build/crossed/blocks > $$run.log 2>&1; \
+	  then echo "$$bench $$corner: done"; \
+	  else echo "$$bench $$corner: FAILED (see $$run.log)"; exit 1; fi'
 
 clean:
 	rm -rf build

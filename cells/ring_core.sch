@@ -170,60 +170,6 @@ C {lab_pin.sym} 540 480 0 0 {name=l141 lab=rst}
 C {lab_pin.sym} 580 510 0 1 {name=l142 lab=vdg}
 C {lab_pin.sym} 580 480 0 1 {name=l143 lab=vdd}
 T {holds the diode off while running} 630 470 0 0 0.15 0.15 {}
-T {WIRE ESTIMATES} 800 380 0 0 0.3 0.3 {}
-C {capa.sym} 800 480 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 800 450 0 1 {name=l144 lab=ph1}
-C {lab_pin.sym} 800 510 0 1 {name=l145 lab=vss}
-C {capa.sym} 880 480 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 880 450 0 1 {name=l146 lab=ph2}
-C {lab_pin.sym} 880 510 0 1 {name=l147 lab=vss}
-C {capa.sym} 960 480 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 960 450 0 1 {name=l148 lab=ph3}
-C {lab_pin.sym} 960 510 0 1 {name=l149 lab=vss}
-C {capa.sym} 1040 480 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1040 450 0 1 {name=l150 lab=ph4}
-C {lab_pin.sym} 1040 510 0 1 {name=l151 lab=vss}
-C {capa.sym} 1120 480 0 0 {name=C5 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1120 450 0 1 {name=l152 lab=ph5}
-C {lab_pin.sym} 1120 510 0 1 {name=l153 lab=vss}
-C {capa.sym} 1200 480 0 0 {name=C6 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 450 0 1 {name=l154 lab=ph6}
-C {lab_pin.sym} 1200 510 0 1 {name=l155 lab=vss}
-C {capa.sym} 1280 480 0 0 {name=C7 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1280 450 0 1 {name=l156 lab=ph7}
-C {lab_pin.sym} 1280 510 0 1 {name=l157 lab=vss}
-C {capa.sym} 1360 480 0 0 {name=C8 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1360 450 0 1 {name=l158 lab=ph8}
-C {lab_pin.sym} 1360 510 0 1 {name=l159 lab=vss}
-C {capa.sym} 800 600 0 0 {name=C9 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 800 570 0 1 {name=l160 lab=ph9}
-C {lab_pin.sym} 800 630 0 1 {name=l161 lab=vss}
-C {capa.sym} 880 600 0 0 {name=C10 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 880 570 0 1 {name=l162 lab=ph10}
-C {lab_pin.sym} 880 630 0 1 {name=l163 lab=vss}
-C {capa.sym} 960 600 0 0 {name=C11 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 960 570 0 1 {name=l164 lab=ph11}
-C {lab_pin.sym} 960 630 0 1 {name=l165 lab=vss}
-C {capa.sym} 1040 600 0 0 {name=C12 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1040 570 0 1 {name=l166 lab=ph12}
-C {lab_pin.sym} 1040 630 0 1 {name=l167 lab=vss}
-C {capa.sym} 1120 600 0 0 {name=C13 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1120 570 0 1 {name=l168 lab=ph13}
-C {lab_pin.sym} 1120 630 0 1 {name=l169 lab=vss}
-C {capa.sym} 1200 600 0 0 {name=C14 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 570 0 1 {name=l170 lab=ph14}
-C {lab_pin.sym} 1200 630 0 1 {name=l171 lab=vss}
-C {capa.sym} 1280 600 0 0 {name=C15 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1280 570 0 1 {name=l172 lab=ph15}
-C {lab_pin.sym} 1280 630 0 1 {name=l173 lab=vss}
-C {capa.sym} 1360 600 0 0 {name=C16 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1360 570 0 1 {name=l174 lab=ph16}
-C {lab_pin.sym} 1360 630 0 1 {name=l175 lab=vss}
-T {each phase, 2 fF of wire} 800 720 0 0 0.15 0.15 {}
-C {capa.sym} 1500 480 0 0 {name=C17 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1500 450 0 1 {name=l176 lab=vt}
-C {lab_pin.sym} 1500 510 0 1 {name=l177 lab=vss}
-T {tail net spans the ring, 10 fF} 1530 470 0 0 0.15 0.15 {}
 C {ipin.sym} -400 -420 0 0 {name=p1 lab=vg}
 C {ipin.sym} -400 -400 0 0 {name=p2 lab=rst}
 C {ipin.sym} -400 -380 0 0 {name=p3 lab=rstb}
