@@ -34,8 +34,13 @@ input with no memory of the sample before. The converter calibrates itself at st
 - The ring core has LVT pull-downs, a wide and short LVT tail with light res_high_po degeneration,
   and a switched diode-connected PMOS that holds the reset tail level within tens of mV of the
   running one (doc/ring_core.rst).
-- The counters are gated off by a replica of the fine quantizer's latch on the same PHIBUF net,
-  which the capture sets again while the ring is in reset (doc/timing.rst).
+- The counters are gated off by a transistor-level replica of the fine quantizer's latch on the
+  same PHIBUF net, whose decision pulls the gate down through a 2 um LVT device and which the
+  capture sets again while the ring is in reset (doc/timing.rst).
+- The ring core is drawn by a Magic script (`layout/ring_core.tcl`, `make core`): eight identical
+  cells in one row, placed in the folded order 1, 8, 2, 7, 3, 6, 4, 5 so that every link has the
+  same length, with dummies at both ends (doc/ring_core_layout.rst). The converter's benches
+  simulate it from its capacitance-only extraction.
 
 Loop break. The specification names transmission gates for breaking the loop in reset. The ring
 opens it with series enable devices inside every inverter instead, tied on except across the break.
@@ -82,7 +87,8 @@ in `signoff/pending`, which CI prints.
 
 ## Set up and run
 
-The project needs the machine's EDA tools (ngspice 45, xschem, Icarus Verilog, GNU make, Python 3)
+The project needs the machine's EDA tools (ngspice 45, xschem, Magic, Netgen, KLayout, Icarus
+Verilog, GNU make, Python 3)
 and the SKY130 kit under `$PDK_ROOT`, plus the sign-off command `signoff`, which is a tool the
 project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; a
 `SIGNOFF OPEN` run has items on the pending list.
@@ -107,7 +113,9 @@ CI does: a clean build, the tests, and `signoff run` on every configuration in `
 | `make mc` | the fixed-seed mismatch run of the ring core and fine quantizer (doc/mismatch.rst) |
 | `make signoff` | the whole sign-off run |
 | `make blocks` | the ring core's frequency sweep at tt and ss |
-| `make core`, `make model` | not built yet; they fail with a pointer to `signoff/pending` |
+| `make core` | the ring core's layout, from `layout/ring_core.tcl` into `build/layout/` |
+| `make crossed` | the block testbenches at the crossed corners (doc/crossed_corners.rst) |
+| `make model` | not built yet; it fails with a pointer to `signoff/pending` |
 
 ## Simulation time
 
@@ -134,6 +142,7 @@ for cores, so every bench now has 115 minutes.
 |---|---|
 | `cells/` | one xschem schematic a block, with symbols for the blocks placed inside others |
 | `spice/` | `elkvco_core.spice`, the hand-written analog top |
+| `layout/` | the Magic script that draws the ring core, and the script that renders its picture |
 | `rtl/` | sequencer, decode and the d_cosim wrapper, in SystemVerilog |
 | `benches/` | sign-off benches; `benches/blocks/` holds the design-time block decks |
 | `elkvco/` | the measurements (calibration table, INL, segments, step error, path offset, ring events, terminal pairs) and the conversion runner |
