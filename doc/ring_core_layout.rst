@@ -107,7 +107,8 @@ M13, both turned (``set rotated {M19 M20}``), M18 at 1 um, and PMOS gaps of 2.47
     n M20 nfet_01v8     0.42 2    ef_n vt   rst
     n M19 nfet_01v8     0.42 2    em_n vt   rst
 
-The stage is then 18.37 um wide and each phase carries about 2 fF more.
+The stage is then 18.37 um wide and each phase carries about 2 fF more. The clamps broke the
+ring's start and were taken out of the delay cell again, so the drawn core has none.
 
 Verification
 ------------
