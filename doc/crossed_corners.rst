@@ -286,6 +286,21 @@ Figures without a need
   3.4 ns at the locked corners.
 - The string's idle current is 26 nA at ss_hot and 52 nA at ff_low_hot, against 0.1 nA cold.
 
+After these runs
+----------------
+
+The clock shifters, the counter gate and clock_driver's delay stages were reworked after these runs
+(doc/timing.rst), and the crossings were not run again with them. On the locked corners the gate
+now closes 0.49 to 0.58 steps after the latches decide, so the skew figures above are those of the
+older gate. The toggle flops were not changed, so the miss of the second flop at 1.3 GHz and ff_cold
+is still expected.
+
+The failing case is kept as the project row ``alignment_cold``: the ``alignment`` bench at ff with
+the die at -40 C, in CI. The drawn ring core is much slower than its schematic (doc/ring_core.rst)
+and reaches only 0.55 GHz there, so in a ``signoff sim`` run on the extracted core the row is met
+(0 decode errors at both ends, gate skew 0.22 steps). It will fail again once the core reaches
+1.3 GHz unless the flops are mended.
+
 Not run
 -------
 

@@ -138,10 +138,13 @@ so.
    * - R2
      - The counter gate closed 3.5 to 4.6 phase steps before the latches decided at ff.
      - fatal at ff
-     - A replica pulsed_buffer on the PHIBUF net closes the gate through its own latch (doc/timing.rst).
-     - ``alignment`` bench at every corner in CI (decode_errors, counter_gate_skew_steps). The skew
-       is 1.49 to 1.64 steps late, against one step, and stays on the pending list. The CI run of
-       the README found 2 decode errors at ff at the bottom of the range (D5).
+     - A transistor-level replica of the quantizer's latch on the PHIBUF net pulls the gate down
+       through a 2 um LVT device, and a small latch holds it (doc/timing.rst). The count_a runt at
+       the release at ff is mended in the clock shifters and by a pull-down on ph1 during the clear
+       (doc/failures/count_runt_ff.rst).
+     - ``alignment`` bench at every corner in CI, and at ff with -40 C (row ``alignment_cold``).
+       On the schematic ring core the skew at the top was 0.55, 0.58 and 0.49 steps at tt, ss and ff
+       with no decode error (``benches/alignment.py`` runs of the counter rework).
    * - R3
      - The VIN and calibration paths held the same voltage 2.8 mV apart.
      - fatal
@@ -178,11 +181,14 @@ so.
    * - R8
      - Switch terminals reached 1.96 to 2.10 V at ff.
      - serious
-     - Switch wells tied to their own nodes; the bootstrap capacitor boosts to about 0.75 VDD.
+     - Switch wells tied to their own nodes, a boost of about 0.75 VDD, loaded delay chains in the
+       sampler and clock_driver (doc/failures/select_chain_overshoot.rst,
+       doc/failures/driver_overshoot.rst).
      - ``terminals`` bench (every device of the converter, generated from the netlist) with
-       ``tests/test_terminals.py``. At ff the stack nodes of the break-link inverters in ring cells 1
-       and 2 reach 2.59 V and a clock_driver delay node 2.33 V (README's CI run), so the row stays on
-       the pending list.
+       ``tests/test_terminals.py``. Still open at ff: the stack nodes of the break-link inverters
+       in ring cells 1 and 2 (about 2.6 V; the clamps that held them broke the ring's start,
+       doc/failures/break_link_overshoot.rst), clock_driver at 2.007 V and the counter outputs at
+       2.17 V. The row stays on the pending list.
    * - V1
      - No shift alone fits the input into the tail's window at ss.
      - fatal at ss
@@ -216,5 +222,15 @@ so.
        The counters lost count at 1.3 GHz at ff, -40 C, which the alignment bench saw as 2 decode
        errors at the top of the range. Every crossing put counter nodes above 1.95 V, and at ss,
        125 C the top segment of the ring held 17.3 codes on the block deck, close to the bound.
-     - Project row ``alignment_cold`` (the alignment bench at ff, -40 C) in CI, on the pending list
-       until the counters are mended. The terminal pairs stay on the pending list.
+     - Project row ``alignment_cold`` (the alignment bench at ff, -40 C) in CI. The drawn ring
+       core reaches only 0.55 GHz there, and the row is met (0 decode errors in a ``signoff sim``
+       run on the extracted core). The counters' miss at 1.3 GHz comes back once the core is as
+       fast as its schematic. The terminal pairs stay on the pending list.
+   * - X2
+     - A fine-quantizer latch wired with its two phases exchanged went unseen by the alignment
+       bench at tt (0 decode errors, run on a patched copy), so no bench in CI guards the
+       quantizer's phase wiring.
+     - serious
+     - Open. The planted circuit fault of CI is a unit slip in the quantizer's wire load on ph5,
+       which the ring bench catches (22 steps out of order at tt on the schematic ring core).
+     - Not covered yet. The function and INL rows of the convert bench are the next candidates.

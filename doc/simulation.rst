@@ -56,6 +56,9 @@ Setting                tt     ss     ff
 
 We use 20 ps at tt and ss and 10 ps at ff.
 
+The check was made on the schematic ring core. The converter's benches now simulate the drawn and
+extracted core, which runs 2.3 to 2.8 times slower, and the check has not been run on it.
+
 At ff, with the ring at about 1.1 GHz at the top midpoint (58 ps a phase step), 20 ps loses four raw
 codes, a gain error of 0.3% that grows with frequency. Bypass moved codes by two or more at every
 corner, so it is not used. The chosen steps are in ``bench.STEP_PS``. The alignment bench keeps
@@ -67,8 +70,8 @@ Cost
 A profile of the first 12 ns of a top-midpoint conversion at ff, run alone, took 1,533 Newton
 iterations in 8.4 s (5.5 ms an iteration, 70% of it in device load). The same deck over 40 ns, with
 twelve other simulations on the eight cores, took 13.3 ms an iteration. A whole conversion at 20 ps
-is about 5,000 time points and 17,000 iterations, about 95 s alone. In the CI run named in the README
-the conversions took 134 s of CPU at tt, 154 s at ss and 247 s at ff (10 ps), against a budget of
-60 s at tt. The budget is not met and stays on the pending list. The levers measured here are
+is about 5,000 time points and 17,000 iterations, about 95 s alone. In the CI run named in the README,
+with the drawn ring core, the conversions took 169 s of CPU at tt, 146 s at ss and 315 s at ff
+(10 ps), against a budget of 60 s at tt. The budget is not met and stays on the pending list. The levers measured here are
 exhausted (bypass and a coarser step move codes), so the next ones are fewer devices (the 33 tap
 switches are 264 of the 1,064) and a shorter run.

@@ -51,36 +51,38 @@ with 2 steps out of order against none. We keep the enable devices.
 
 ## Results
 
-Every figure is from the transistor-level schematic with estimated wire loads. The ring core is
-not drawn yet, so no figure is from an extracted layout. The run that made each figure is named
-beside it.
+The ring core is simulated from its drawn layout (capacitance-only extraction) in every bench of
+the converter. Every other block is its transistor-level schematic with estimated wire loads.
 
-The CI run named below is `.ci/run` on a clean clone of commit "CI converts the taps alone at ss
-and ff" (the commit before the documents were updated), which ended SIGNOFF FAIL: the step bench
-timed out at tt and ff while waiting for cores, and the alignment row missed at ff. The step rows at
-tt and ff come from `signoff sim signoff/elkvco.toml step` runs with the same cells and benches.
+The CI run named below is `.ci/run` on a clean clone of commit "Pending list for the drawn core:
+segment codes and the ring configuration's loads". It ended SIGNOFF OPEN for the drawn ring core
+and SIGNOFF FAIL for the converter, whose only item outside the pending list was the alignment
+bench stopping at ss (below). That row was then added to the pending list. Later commits change
+documents and the pending list only, and `.ci/run` was not repeated on them.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Power while converting, tt, worst of bottom, middle, top | at most 1.5 mW | 0.996 mW (top), 0.694 mW (middle), 0.425 mW (bottom) | CI run |
+| Power while converting, tt, worst of bottom, middle, top | at most 1.5 mW | 0.911 mW (top), 0.641 mW (middle), 0.400 mW (bottom) | CI run |
 | Conversions out of order, 33 taps and 32 midpoints, tt | 0 | 0 | CI run |
-| INL at the 32 midpoints after calibration, tt | within 1.0 LSB (extracted core) | 0.444 LSB on the schematic | CI run |
-| Fewest raw codes in a segment | at least 16 (extracted core) | 24 at tt, 17 at ss, 23 at ff, on the schematic (met there, design target 22) | CI run |
-| First conversion after a full-scale step | within 1 LSB | 0 LSB at ss, 0.333 LSB at tt, 0 LSB at ff | CI run (ss); step bench runs (tt, ff) |
-| Ring start from reset, bottom, middle and top | 0 steps out of order | 0 at tt, ss and ff | CI run |
-| Decode errors over one ring period, both ends (project row) | 0 | 0 at tt and ss, 2 at ff (bottom, unmet) | CI run |
-| Terminal pairs, every device, ff (project row) | at most 1.95 V | 2.59 V (unmet): stack nodes of the break-link inverters in ring cells 1 and 2, then 2.33 V in clock_driver | CI run |
-| Raw span, 0.75 to 1.35 V | | 831 raw codes at tt, 757 at ss, 840 at ff | CI run |
-| Path offset, VIN against taps 1, 16 and 31 | (design aim 0.25 LSB) | -0.33 LSB at tt, -0.46 at ss, -0.62 at ff | CI run |
-| Raw INL and DNL before calibration | | 3.6 and 0.6 LSB at tt, 7.5 and 2.3 at ss, 7.4 and 1.0 at ff | CI run |
-| Spread of the 16 step times | (not a limit) | 45 to 52% at tt, 41 to 86% at ss, 49 to 52% at ff | CI run, ring bench |
-| Counter gate after the latch decision, top | (design aim one step) | 1.53 steps at tt, 1.49 at ss, 1.64 at ff | CI run, alignment bench |
+| INL at the 32 midpoints after calibration, tt | within 1.0 LSB | 0.923 LSB | CI run |
+| Fewest raw codes in a segment | at least 16 | 12 at tt, 7 at ss, 12 at ff (unmet) | CI run |
+| First conversion after a full-scale step | within 1 LSB | 0 LSB at tt, ss and ff | CI run |
+| Ring start from reset, bottom, middle and top | 0 steps out of order | 0 at tt, ss and ff, in both configurations | CI run |
+| Decode errors over one ring period, both ends (project row) | 0 | 0 at tt, at ff and at ff with -40 C (project row alignment_cold); at ss the bench stopped, because the drawn ring's period at the bottom (about 29 ns) is too long for its period run (unmet) | CI run |
+| Terminal pairs, every device, ff (project row) | at most 1.95 V | 2.40 V (unmet) on a break-link stack node of ring cell 1, then 2.17 V on the counter outputs, 2.02 V in the quantizer latches, 2.01 V in clock_driver and 2.00 V in the sampler's track NOR | CI run |
+| Raw span, 0.75 to 1.35 V | | 417 raw codes at tt, 364 at ss, 436 at ff | CI run |
+| Path offset, VIN against taps 1, 16 and 31, from the held voltages | (design aim 0.25 LSB) | -0.33 LSB at tt, -0.30 at ss, -0.39 at ff | CI run |
+| Raw INL and DNL before calibration | | 2.0 and 0.6 LSB at tt, 10.8 and 3.1 at ss, 6.0 and 1.0 at ff | CI run |
+| Counter gate after the latch decision, top | (design aim one step) | 0.26 steps at tt, 0.25 at ff, 0.22 at ff with -40 C | CI run, alignment bench |
+| Ring core area | | 7,603 um2 (147.3 by 51.6 um) | CI run, ring configuration |
 
-The two bounds marked extracted core are judged on the schematic until the ring core is drawn. The
-step spread comes from the clock shifters, which load ph1 and ph2 alone (doc/failures/step_spread.rst).
-The decode errors at ff are a runt at the start of the count that count_b takes at the bottom of
-the range (design review D5), and the terminal pairs at ff are floating stack nodes kicked above
-the supply. Both are new faults of this revision, found by the benches of this run.
+The drawn core carries 21 to 25 fF of wiring on each phase, most of it coupling between its phase
+tracks, so it runs 2.3 to 2.8 times slower than its schematic and the segments fall short of 16
+codes (doc/ring_core.rst, doc/failures/ring_track_coupling.rst). The midpoints run at tt alone in
+CI, so function and INL are not judged at ss and ff. The path offset is now taken from the held
+voltages, because a raw code is worth about 0.6 LSB with the drawn core. The ring configuration
+stays open because its ring bench loads the drawn core with the fine quantizer and counters, which
+are not drawn.
 
 The figures that are not met, and every part of the specification that is not built yet, are listed
 in `signoff/pending`, which CI prints.
@@ -98,7 +100,7 @@ python3 -m venv .venv && . .venv/bin/activate && python3 -m pip install -r requi
 make typ
 ```
 
-The first command builds the netlists and the logic model and runs the tests; the second converts
+The first command builds the netlists, the logic model and the ring core's layout and runs the tests; the second converts
 the 33 taps, the 32 midpoints and a full-scale step at the typical corner. `bash .ci/run` does what
 CI does: a clean build, the tests, and `signoff run` on every configuration in `signoff/`.
 
@@ -119,22 +121,20 @@ CI does: a clean build, the tests, and `signoff run` on every configuration in `
 
 ## Simulation time
 
-Each conversion is one ngspice transient of the whole converter (1,064 devices) from the end of the
-previous count through the whole track, the count and the capture (101 ns), with the logic in
-d_cosim (doc/simulation.rst). The largest step is 20 ps at tt and ss and 10 ps at ff, chosen by the
-convergence check. In the CI run one conversion took 134 s of CPU at tt, 154 s at ss and 247 s at
-ff, against a budget of 60 s at tt, so the budget is not met. The machine runs about 1.9 times
-slower a process with eight simulations at once than with one (5.5 ms against 13 ms a Newton
-iteration in a profile of the same deck), so these figures are CPU times under the load of CI.
+Each conversion is one ngspice transient of the whole converter (1,116 devices, the drawn ring core
+among them) from the end of the previous count through the whole track, the count and the capture
+(101 ns), with the logic in d_cosim (doc/simulation.rst). The largest step is 20 ps at tt and ss
+and 10 ps at ff, chosen by the convergence check on the schematic ring core. In the CI run one
+conversion took 169 s of CPU at tt, 146 s at ss and 315 s at ff, against a budget of 60 s at tt, so
+the budget is not met. These are CPU times with eight or more simulations sharing the eight cores.
 
 All benches of a run share the cores through lock-file slots in `build/ngspice_slots`, one ngspice
 process a slot. CI converts 33 taps and three VIN-path points at every corner, the 32 midpoints at
-tt, six step conversions a corner, three power conversions at tt, the terminal check, the alignment
-sweep and the ring bench. The midpoints at ss and ff run in `make corners`. The CI run named under Results took 4,368 s (73 minutes) on the
-8 cores, 4,107 s of it in the benches and 243 s in the planted fault. That is over both the
-60-minute bound for this project and the specification's 30-minute aim, and the pending list
-carries it (conversion_cpu). The step bench's 60-minute limit ran out in that run while it waited
-for cores, so every bench now has 115 minutes.
+tt, six step conversions a corner, three power conversions at tt, three terminal-check conversions
+at ff, the alignment sweep at every corner and at ff with -40 C, and the ring bench, and it runs the
+drawn core's configuration at the same time. The CI run named under Results took 5,822 s (97 minutes). That is
+over the 60-minute bound of this project and the specification's 30-minute aim, and the pending list
+carries it (conversion_cpu). The midpoints at ss and ff run in `make corners`.
 
 ## Layout of the project
 
