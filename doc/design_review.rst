@@ -234,3 +234,13 @@ so.
      - Open. The planted circuit fault of CI is a unit slip in the quantizer's wire load on ph5,
        which the ring bench catches (22 steps out of order at tt on the schematic ring core).
      - Not covered yet. The function and INL rows of the convert bench are the next candidates.
+   * - X3
+     - The ring resets its odd phases only to the tail node, so at the bottom of the range at ff
+       ph1 could still sit near ph2 at the release. The mend is a minimum NMOS in ripple_counter
+       that pulls ph1 to VSS during the clear, which is a ring fault fixed in its load and also
+       draws the tail node down in reset.
+     - serious
+     - Open at its depth. The ring core's own reset should hold the odd phases low; that changes the
+       drawn core and was not done in this revision.
+     - ``ring`` bench with the counter clear following the reset (0 steps out of order at every
+       corner in the README's CI run) and the ``alignment`` bench.

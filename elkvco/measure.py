@@ -124,7 +124,7 @@ def sweep_errors(codes):
 def held_offsets(tap_held, vin_held, gain, lsb_volts):
     """Held voltage through the VIN path less that through the tap, in input LSB.
 
-    A raw code is about 0.3 LSB, so the held voltages resolve an offset that the codes can't.
+    A raw code is worth 0.3 to 0.7 LSB, so the held voltages resolve an offset that the codes can't.
     """
     if len(tap_held) != len(vin_held) or not tap_held:
         raise MeasureError("each tap needs one held value through the VIN path")
