@@ -39,7 +39,7 @@ typ: all
 
 corners: all
 	for corner in ss ff; do \
-	  ELKVCO_ALL_CORNERS=1 $(SIGNOFF) sim $(CONFIG) convert --corner $$corner || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) convert --corner $$corner || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) step --corner $$corner || exit 1; \
 	done
 

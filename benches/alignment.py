@@ -34,11 +34,18 @@ def raw_code(values, vdd, prefix="bit", valid="valid"):
     return sum(1 << i for i, level in enumerate(levels[:-1]) if level > 0.5)
 
 
-def period_ns(start_s, end_s, rises=decks.PERIOD_RISES):
-    """Mean ring period from the first and last of a run of ph1 rises."""
-    if start_s is None or end_s is None or start_s <= 0 or end_s <= start_s:
-        raise AlignmentError(f"ring period not timed (rises at {start_s} and {end_s})")
-    return (end_s - start_s) / rises * 1e9
+def period_ns(rises_s):
+    """Mean ring period from the run of ph1 rises that were found, in order; at least two are needed."""
+    timed = []
+    for rise in rises_s:
+        if rise is None or rise <= 0:
+            break
+        if timed and rise <= timed[-1]:
+            raise AlignmentError(f"ph1 rises out of order ({timed[-1]} then {rise})")
+        timed.append(rise)
+    if len(timed) < 2:
+        raise AlignmentError(f"ring period not timed (rises at {list(rises_s)})")
+    return (timed[-1] - timed[0]) / (len(timed) - 1) * 1e9
 
 
 def gate_skew_steps(gate_s, decisions_s, period):
@@ -90,7 +97,7 @@ def run_one(conversion, folder, header, netlist, root, vdd):
         result = {
             "raw": raw_code(values, vdd),
             "first_raw": raw_code(values, vdd, "first", "first_valid"),
-            "period_ns": period_ns(values.get("period_start"), values.get("period_end")),
+            "period_ns": period_ns([values.get(f"rise{k}") for k in range(1, decks.PERIOD_RISES + 2)]),
         }
         result["skew_steps"] = gate_skew_steps(
             values.get("gate"), [values.get(f"decision{k}") for k in range(1, decks.LATCHES + 1)],

@@ -13,11 +13,12 @@ LATCHES = 8
 
 # first release after the transient starts, past the spike of the uic start
 RELEASE_NS = 4.0
-# Largest simulator step. At ff, 20 ps makes the top of the range about 0.3% slow (doc/simulation.rst),
-# a few raw codes that the sweep's tolerance absorbs, while a counter slip is 16.
+# Largest simulator step. The skew times latch decisions against the counter gate, so this bench
+# keeps 20 ps, which moved no code at any corner in the convergence check (doc/simulation.rst).
 STEP_PS = 20
-# the period is timed over this many ph1 rises, starting this long after the second release; three
-# rises fit in the count at the slowest ring (about 80 MHz, bottom of the range at ss)
+# The period is timed over up to this many ph1 rises, starting this long after the second release.
+# A slow ring (the bottom of the range at ss) fits fewer into the count, so the rises that are found
+# are used, and two are enough.
 PERIOD_RISES = 3
 PERIOD_START_NS = 5.0
 
@@ -119,6 +120,16 @@ print all > op.txt
 """
 
 
+def period_rises(period_from):
+    """One measurement for each ph1 rise of the period run; a rise that is not found stays at -1."""
+    lines = []
+    for k in range(1, PERIOD_RISES + 2):
+        lines += [f"let rise{k} = -1",
+                  f"meas tran rise{k} when v(ph1)=v(ph2) rise={k} td={period_from:.3f}n",
+                  f'echo "result_rise{k} = $&rise{k}"']
+    return lines
+
+
 def transient_deck(c, header, netlist, initial):
     """Both conversions from the operating point, with the logic in d_cosim."""
     analog_in = ["clk", "rst_n"] + bus("fq", LATCHES) + bus("ca", 7) + bus("cb", 7)
@@ -182,10 +193,7 @@ echo "result_first_valid = $&first_valid"
 {chr(10).join(f'echo "result_first{i} = $&first{i}"' for i in range(RAW_BITS))}
 
 * RING PERIOD IN THE SECOND COUNT
-meas tran period_start when v(ph1)=v(ph2) rise=1 td={period_from:.3f}n
-meas tran period_end when v(ph1)=v(ph2) rise={PERIOD_RISES + 1} td={period_from:.3f}n
-echo "result_period_start = $&period_start"
-echo "result_period_end = $&period_end"
+{chr(10).join(period_rises(period_from))}
 
 * GATE AND LATCH DECISIONS AT THE SECOND COUNT END
 let enable = v(cnt_en) / v(vdd)

@@ -5,8 +5,7 @@ from dataclasses import replace
 from elkvco import bench
 
 REFERENCE_PS = 5
-CANDIDATES = (("step10", 10, ""), ("step14", 14, ""), ("step20", 20, ""), ("step20_bypass", 20, "bypass=1"),
-              ("step30_bypass", 30, "bypass=1"))
+CANDIDATES = (("step20", 20, ""), ("step30", 30, ""), ("step40", 40, ""))
 POINTS = (bench.midpoint(0), bench.midpoint(16), bench.midpoint(31))
 
 folder = os.environ["SIGNOFF_DIR"]

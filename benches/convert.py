@@ -9,10 +9,7 @@ folder = os.environ["SIGNOFF_DIR"]
 taps = [bench.tap(k) for k in range(33)]
 through_vin = [bench.steady(f"vin{k:02d}", bench.tap_voltage(k)) for k in PATH_TAPS]
 
-# At ss and ff CI converts the taps alone, which keeps it inside its time limit; make corners runs
-# the midpoints there, and with them the order and INL figures.
-full = os.environ["SIGNOFF_CORNER"] == "tt" or os.environ.get("ELKVCO_ALL_CORNERS") == "1"
-mids = [bench.midpoint(k) for k in range(32)] if full else []
+mids = [bench.midpoint(k) for k in range(32)]
 
 runs = taps + through_vin + mids
 results = bench.run_all(runs, os.path.join(folder, "runs"))
@@ -36,7 +33,6 @@ print(f"path_offset_code_lsb = {measure.worst(measure.path_offsets(tap_codes, PA
 inl, dnl = measure.raw_linearity(tap_codes)
 print(f"raw_inl_lsb = {abs(measure.worst(inl)):.3f}")
 print(f"raw_dnl_lsb = {abs(measure.worst(dnl)):.3f}")
-if full:
-    in_order = [code for pair in zip(tap_codes, mid_codes) for code in pair] + [tap_codes[-1]]
-    print(f"misordered = {measure.misordered(in_order)}")
-    print(f"inl_max_lsb = {abs(measure.worst(measure.inl_midpoints(tap_codes, mid_codes))):.3f}")
+in_order = [code for pair in zip(tap_codes, mid_codes) for code in pair] + [tap_codes[-1]]
+print(f"misordered = {measure.misordered(in_order)}")
+print(f"inl_max_lsb = {abs(measure.worst(measure.inl_midpoints(tap_codes, mid_codes))):.3f}")

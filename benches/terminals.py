@@ -5,6 +5,8 @@ from pathlib import Path
 from elkvco import bench, terminals
 
 LSB = (bench.VREFP - bench.VREFN) / 256
+# A peak needs a finer step than a code does, so this bench keeps 10 ps at every corner.
+STEP_PS = 10
 
 # EVERY DEVICE OF THE CONVERTER
 texts = [Path(os.environ["SIGNOFF_NETLIST"]).read_text(), Path("spice/elkvco_core.spice").read_text()]
@@ -21,7 +23,7 @@ conversions = [bench.step("rise", bench.VREFN, bench.VREFN + 255 * LSB)]
 if os.environ["SIGNOFF_CORNER"] == "ff":
     conversions += [bench.tap_change(32), bench.step("fall", bench.VREFP, bench.VREFN)]
 probe = terminals.control_lines(found, start_ns=1.0)
-results = bench.run_all(conversions, os.environ["SIGNOFF_DIR"], probe=probe)
+results = bench.run_all(conversions, os.environ["SIGNOFF_DIR"], step_ps=STEP_PS, probe=probe)
 
 worst = None
 for conversion, result in zip(conversions, results):

@@ -175,8 +175,9 @@ so.
    * - R7
      - About 85 s of CPU a conversion, with the midpoints at ss and ff left out of CI.
      - serious
-     - Leaner counters (296 to 216 devices), a shorter capture tail in the bench, settings chosen by
-       the convergence check of doc/simulation.rst.
+     - Leaner counters (296 to 216 devices), a shorter capture tail in the bench, and the largest
+       step chosen by the convergence check of doc/simulation.rst on the drawn core (40 ps at tt and
+       ss, 30 ps at ff). The midpoints now run at every corner in CI.
      - CPU a conversion and CI time in the README, from the CI run.
    * - R8
      - Switch terminals reached 1.96 to 2.10 V at ff.

@@ -33,36 +33,32 @@ Largest step
 ------------
 
 The ring needs a fixed largest step. We chose it by converting the bottom, middle and top
-midpoints (0, 16 and 31) at every corner against a 5 ps reference. A setting that moves any code by
-more than one raw code is not used. Bypass (``.options bypass=1``) and a 30 ps ceiling were tried as
-well, because each saves CPU time.
+midpoints (0, 16 and 31) at every corner against a 5 ps reference, on the drawn and extracted ring
+core. A setting that moves any code by more than one raw code is not used.
 
-Largest raw-code difference from the 5 ps run over midpoints 0, 16 and 31. The 5 ps codes were
-294, 721 and 1102 at tt, 96, 464 and 834 at ss, and 573, 1016 and 1388 at ff. The runs were made by
-``make convergence`` (``benches/convergence.py``) at tt, ss and ff with the 20 ps, bypass and 30 ps
-candidates. The 10 and 14 ps points at ff, and the 20 ps points at tt, were converted by the same
-runner with the same start state in separate runs, and at tt the bypass run of midpoint 16 did not
-finish before the run was stopped.
+The runs were made by ``make convergence`` (``benches/convergence.py``, one ``signoff sim`` of
+``benches/sweeps.toml`` at each corner, the three corners side by side with six simulations on the
+eight cores). The 5 ps codes were 137, 348 and 543 at tt, 40, 213 and 395 at ss, and 294, 521 and
+716 at ff.
 
-=====================  =====  =====  =====
-Setting                tt     ss     ff
-=====================  =====  =====  =====
-10 ps                  \-     \-     1
-14 ps                  \-     \-     2
-20 ps                  1      0      4
-20 ps with bypass      2      2      5
-30 ps with bypass      5      3      7
-=====================  =====  =====  =====
+=====================  =====  =====  =====  ==============================
+Setting                tt     ss     ff     CPU a conversion (tt, ss, ff)
+=====================  =====  =====  =====  ==============================
+5 ps (reference)       \-     \-     \-     543, 503, 545 s
+20 ps                  0      0      0      182, 141, 159 s
+30 ps                  0      0      1      131, 115, 135 s
+40 ps                  0      0      2      108, 91, 120 s
+=====================  =====  =====  =====  ==============================
 
-We use 20 ps at tt and ss and 10 ps at ff.
+We use 40 ps at tt and ss and 30 ps at ff (``bench.STEP_PS``). At ff 40 ps lost two codes at the
+top midpoint, where the ring runs fastest. The ``terminals`` bench keeps 10 ps, because its figure
+is a peak voltage on a switch edge and not a code. The ``alignment`` bench keeps 20 ps at every
+corner, because its skew figure times the latch decisions against the counter gate.
 
-The check was made on the schematic ring core. The converter's benches now simulate the drawn and
-extracted core, which runs 2.3 to 2.8 times slower, and the check has not been run on it.
-
-At ff, with the ring at about 1.1 GHz at the top midpoint (58 ps a phase step), 20 ps loses four raw
-codes, a gain error of 0.3% that grows with frequency. Bypass moved codes by two or more at every
-corner, so it is not used. The chosen steps are in ``bench.STEP_PS``. The alignment bench keeps
-20 ps at every corner, because its figure is a 16-code counter slip and not the code itself.
+An earlier check on the schematic ring core, which runs 2.3 to 2.8 times faster than the drawn one,
+allowed only 20 ps at tt and ss and 10 ps at ff. Bypass (``.options bypass=1``) moved codes by two
+or more at every corner there, so it is not used. The step must be checked again whenever the ring
+core's layout changes its speed.
 
 Cost
 ----

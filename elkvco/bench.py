@@ -21,7 +21,7 @@ RAW_BITS = 11
 # LARGEST SIMULATOR STEP
 # The largest step at each corner that keeps every code of the convergence check within one raw
 # code of a 5 ps run (doc/simulation.rst).
-STEP_PS = {"tt": 20, "ss": 20, "ff": 10}
+STEP_PS = {"tt": 40, "ss": 40, "ff": 30}
 
 # SAMPLER TRANSFER
 # The previous conversion leaves its held value on the tail gate, so a run starts from it.

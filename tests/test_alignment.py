@@ -40,16 +40,26 @@ def test_raw_code_rejects_midrail_missing_and_invalid():
 # PERIOD
 
 def test_period_over_three_rises():
-    assert alignment.period_ns(110e-9, 112.4e-9) == pytest.approx(0.8)
+    assert alignment.period_ns([110e-9, 110.8e-9, 111.6e-9, 112.4e-9]) == pytest.approx(0.8)
+
+
+def test_period_of_a_slow_ring_from_the_rises_found():
+    # 29 ns period: two rises in the count, the later two not found
+    assert alignment.period_ns([40e-9, 69e-9, -1, -1]) == pytest.approx(29.0)
+    assert alignment.period_ns([40e-9, 69e-9, 98e-9, None]) == pytest.approx(29.0)
 
 
 def test_period_rejects_untimed_or_reversed():
     with pytest.raises(alignment.AlignmentError):
-        alignment.period_ns(None, 118e-9)
+        alignment.period_ns([None, 118e-9, 119e-9, 120e-9])
     with pytest.raises(alignment.AlignmentError):
-        alignment.period_ns(-1, 118e-9)
+        alignment.period_ns([-1, 118e-9, 119e-9, 120e-9])
     with pytest.raises(alignment.AlignmentError):
-        alignment.period_ns(118e-9, 110e-9)
+        alignment.period_ns([110e-9, -1, -1, -1])
+    with pytest.raises(alignment.AlignmentError):
+        alignment.period_ns([118e-9, 110e-9, 120e-9, 121e-9])
+    with pytest.raises(alignment.AlignmentError):
+        alignment.period_ns([])
 
 
 # GATE SKEW

@@ -16,6 +16,11 @@ starting 5 ns after the second release, which a period that long cannot supply.
 
 Fix
 ---
-Not fixed. The row is on the pending list. The bench needs a period run long enough for three
-rises at the slowest corner, and the core needs the faster layout, after which the ring at ss
-returns to about 0.09 GHz at the bottom and the present period run suffices.
+The bench now measures each of the first four ph1 rises of the period run on its own and times the
+period over the rises that it finds, which must be at least two in order (``alignment.period_ns``,
+with tests of a ring that fits two rises and of a run with one). The core still needs the faster
+layout (doc/failures/ring_track_coupling.rst).
+
+The bench was then run alone at ss (``signoff sim signoff/elkvco.toml alignment --corner ss``). The
+bottom of the range gave two rises and a period of 28.57 ns, the top 2.86 ns, with 0 decode errors at
+both ends and a counter gate 0.27 steps after the latches' decision.

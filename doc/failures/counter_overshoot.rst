@@ -23,3 +23,23 @@ and added 5 fF metal capacitors on the dynamic nodes each left the worst pair be
 2.06 V in that check.
 The likely remedies are a keeper with less gate area (or gated from the count output rather than
 the dynamic node) and a static master-slave toggle flop for the slow bits.
+
+Two of those were tried later on the ``readout_count`` deck at ff (``signoff sim`` of a scratch
+configuration that swaps in a copy of the flop's netlist), against the flop as built, which gave
+2.168 V and no count error:
+
+==================================================  =================  ============
+Flop                                                terminal_max_v     count_errors
+==================================================  =================  ============
+NMOS keeper at 0.42/0.5 um instead of 0.42/1 um     2.041 V            12
+NMOS keeper at 0.42/0.3 um                          2.041 V            12
+added PMOS from VDD to the inverting output, gate    2.040 V            12
+the count output, 0.42/0.15 um
+the same at 0.84/0.15 um                            2.040 V            12
+==================================================  =================  ============
+
+Each cut the peak on the inverting output, so the next worst node stood at 2.04 V, and each stopped
+the counters, which read 0 or 1 instead of 16, 80 and 104 at every frequency of the deck (12 of 12
+checks wrong). A shorter NMOS keeper is strong enough to fight the evaluation, and the added PMOS
+holds the output high against its own pull-down. None was kept. The static
+master-slave flop for the slow bits has not been tried.
