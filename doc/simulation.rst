@@ -66,8 +66,10 @@ Cost
 A profile of the first 12 ns of a top-midpoint conversion at ff, run alone, took 1,533 Newton
 iterations in 8.4 s (5.5 ms an iteration, 70% of it in device load). The same deck over 40 ns, with
 twelve other simulations on the eight cores, took 13.3 ms an iteration. A whole conversion at 20 ps
-is about 5,000 time points and 17,000 iterations, about 95 s alone. In the CI run named in the README,
-with the drawn ring core, the conversions took 169 s of CPU at tt, 146 s at ss and 315 s at ff
-(10 ps), against a budget of 60 s at tt. The budget is not met and stays on the pending list. The levers measured here are
-exhausted (bypass and a coarser step move codes), so the next ones are fewer devices (the 33 tap
-switches are 264 of the 1,064) and a shorter run.
+is about 5,000 time points and 17,000 iterations, about 95 s alone.
+
+In the CI run named in the README, at 40 ps at tt and ss and 30 ps at ff on the drawn core, the
+conversions took 127 s of CPU at tt, 87 s at ss and 120 s at ff. The run before, at 20 ps and
+10 ps, took 169 s, 146 s and 315 s. The budget of 60 s at tt is not met and stays on the pending
+list. The step can grow no further, and bypass moves codes, so the next levers are fewer devices
+(the 33 tap switches are 264 of the 1,116) and a shorter run.

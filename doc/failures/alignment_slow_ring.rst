@@ -23,4 +23,5 @@ layout (doc/failures/ring_track_coupling.rst).
 
 The bench was then run alone at ss (``signoff sim signoff/elkvco.toml alignment --corner ss``). The
 bottom of the range gave two rises and a period of 28.57 ns, the top 2.86 ns, with 0 decode errors at
-both ends and a counter gate 0.27 steps after the latches' decision.
+both ends and a counter gate 0.27 steps after the latches' decision. The README's CI run gave the
+same figures at ss.

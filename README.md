@@ -54,35 +54,36 @@ with 2 steps out of order against none. We keep the enable devices.
 The ring core is simulated from its drawn layout (capacitance-only extraction) in every bench of
 the converter. Every other block is its transistor-level schematic with estimated wire loads.
 
-The CI run named below is `.ci/run` on a clean clone of commit "Pending list for the drawn core:
-segment codes and the ring configuration's loads". It ended SIGNOFF OPEN for the drawn ring core
-and SIGNOFF FAIL for the converter, whose only item outside the pending list was the alignment
-bench stopping at ss (below). That row was then added to the pending list. Later commits change
-documents and the pending list only, and `.ci/run` was not repeated on them.
+The CI run named below is `.ci/run` on a clean clone of commit "Largest step chosen on the drawn
+core, midpoints at every corner in CI, alignment period from the ph1 rises that fit". It ended
+SIGNOFF OPEN for both configurations, with every failing item on the pending list. Later commits
+change documents and the reasons in the pending list only, and `.ci/run` was not repeated on them.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | Power while converting, tt, worst of bottom, middle, top | at most 1.5 mW | 0.911 mW (top), 0.641 mW (middle), 0.400 mW (bottom) | CI run |
-| Conversions out of order, 33 taps and 32 midpoints, tt | 0 | 0 | CI run |
-| INL at the 32 midpoints after calibration, tt | within 1.0 LSB | 0.923 LSB | CI run |
+| Conversions out of order, 33 taps and 32 midpoints | 0 | 0 at tt, ss and ff | CI run |
+| INL at the 32 midpoints after calibration | within 1.0 LSB | 0.923 LSB at tt, 0.667 at ss, 0.571 at ff | CI run |
 | Fewest raw codes in a segment | at least 16 | 12 at tt, 7 at ss, 12 at ff (unmet) | CI run |
 | First conversion after a full-scale step | within 1 LSB | 0 LSB at tt, ss and ff | CI run |
 | Ring start from reset, bottom, middle and top | 0 steps out of order | 0 at tt, ss and ff, in both configurations | CI run |
-| Decode errors over one ring period, both ends (project row) | 0 | 0 at tt, at ff and at ff with -40 C (project row alignment_cold); at ss the bench stopped, because the drawn ring's period at the bottom (about 29 ns) is too long for its period run (unmet) | CI run |
+| Decode errors over one ring period, both ends (project row) | 0 | 0 at tt, ss, ff and at ff with -40 C (project row alignment_cold) | CI run |
 | Terminal pairs, every device, ff (project row) | at most 1.95 V | 2.40 V (unmet) on a break-link stack node of ring cell 1, then 2.17 V on the counter outputs, 2.02 V in the quantizer latches, 2.01 V in clock_driver and 2.00 V in the sampler's track NOR | CI run |
-| Raw span, 0.75 to 1.35 V | | 417 raw codes at tt, 364 at ss, 436 at ff | CI run |
-| Path offset, VIN against taps 1, 16 and 31, from the held voltages | (design aim 0.25 LSB) | -0.33 LSB at tt, -0.30 at ss, -0.39 at ff | CI run |
-| Raw INL and DNL before calibration | | 2.0 and 0.6 LSB at tt, 10.8 and 3.1 at ss, 6.0 and 1.0 at ff | CI run |
-| Counter gate after the latch decision, top | (design aim one step) | 0.26 steps at tt, 0.25 at ff, 0.22 at ff with -40 C | CI run, alignment bench |
+| Raw span, 0.75 to 1.35 V | | 417 raw codes at tt, 364 at ss, 435 at ff | CI run |
+| Path offset, VIN against taps 1, 16 and 31, from the held voltages | (design aim 0.25 LSB) | -0.33 LSB at tt, -0.30 at ss, -0.38 at ff | CI run |
+| Raw INL and DNL before calibration | | 2.0 and 0.6 LSB at tt, 10.8 and 3.1 at ss, 5.9 and 0.9 at ff | CI run |
+| Ring period at the bottom and top of the range | | 8.81 and 2.14 ns at tt, 28.57 and 2.86 ns at ss, 4.18 and 1.66 ns at ff | CI run, alignment bench |
+| Counter gate after the latch decision, top | (design aim one step) | 0.26 steps at tt, 0.27 at ss, 0.25 at ff, 0.22 at ff with -40 C | CI run, alignment bench |
 | Ring core area | | 7,603 um2 (147.3 by 51.6 um) | CI run, ring configuration |
 
 The drawn core carries 21 to 25 fF of wiring on each phase, most of it coupling between its phase
 tracks, so it runs 2.3 to 2.8 times slower than its schematic and the segments fall short of 16
-codes (doc/ring_core.rst, doc/failures/ring_track_coupling.rst). The midpoints run at tt alone in
-CI, so function and INL are not judged at ss and ff. The path offset is now taken from the held
-voltages, because a raw code is worth about 0.6 LSB with the drawn core. The ring configuration
-stays open because its ring bench loads the drawn core with the fine quantizer and counters, which
-are not drawn.
+codes (doc/ring_core.rst, doc/failures/ring_track_coupling.rst). A tail scaled to drive that load
+was tried and gains too little at the top of the range, so the remedy left is a new floorplan. The
+INL meets its limit at every corner even so, 0.667 LSB at ss, where a raw code in the shortest
+segment is worth about 1.1 LSB. The path offset is taken from the held voltages, because a raw code is worth
+about 0.6 LSB with the drawn core. The ring configuration stays open because its ring bench loads
+the drawn core with the fine quantizer and counters, which are not drawn.
 
 The figures that are not met, and every part of the specification that is not built yet, are listed
 in `signoff/pending`, which CI prints.
@@ -123,18 +124,22 @@ CI does: a clean build, the tests, and `signoff run` on every configuration in `
 
 Each conversion is one ngspice transient of the whole converter (1,116 devices, the drawn ring core
 among them) from the end of the previous count through the whole track, the count and the capture
-(101 ns), with the logic in d_cosim (doc/simulation.rst). The largest step is 20 ps at tt and ss
-and 10 ps at ff, chosen by the convergence check on the schematic ring core. In the CI run one
-conversion took 169 s of CPU at tt, 146 s at ss and 315 s at ff, against a budget of 60 s at tt, so
-the budget is not met. These are CPU times with eight or more simulations sharing the eight cores.
+(101 ns), with the logic in d_cosim (doc/simulation.rst). The largest step is 40 ps at tt and ss
+and 30 ps at ff, chosen by the convergence check on the drawn ring core (`make convergence`), where
+no code moved by more than one raw code from a 5 ps run. The `terminals` bench keeps 10 ps and the
+`alignment` bench 20 ps. In the CI run one conversion took 127 s of CPU at tt, 87 s at ss and 120 s
+at ff, with eight or more simulations sharing the eight cores, against a budget of 60 s at tt, so
+the budget is not met.
 
 All benches of a run share the cores through lock-file slots in `build/ngspice_slots`, one ngspice
-process a slot. CI converts 33 taps and three VIN-path points at every corner, the 32 midpoints at
-tt, six step conversions a corner, three power conversions at tt, three terminal-check conversions
-at ff, the alignment sweep at every corner and at ff with -40 C, and the ring bench, and it runs the
-drawn core's configuration at the same time. The CI run named under Results took 5,822 s (97 minutes). That is
-over the 60-minute bound of this project and the specification's 30-minute aim, and the pending list
-carries it (conversion_cpu). The midpoints at ss and ff run in `make corners`.
+process a slot. CI converts the 33 taps, the 32 midpoints and three VIN-path points at every corner,
+six step conversions a corner, three power conversions at tt, three terminal-check conversions at
+ff, the alignment sweep at every corner and at ff with -40 C, and the ring bench, and it runs the
+drawn core's configuration at the same time. The CI run named under Results took 4,865 s
+(81 minutes). The clean-clone run of the earlier commit "Pending list for the drawn core: segment
+codes and the ring configuration's loads", which converted the midpoints at tt alone at 20 and
+10 ps, took 5,822 s. Both are over the 60-minute bound of this project and the specification's
+30-minute aim, and the pending list carries it (conversion_cpu).
 
 ## Layout of the project
 
