@@ -203,7 +203,9 @@ so.
    * - V3
      - The string budget could not reach 0.1 LSB.
      - serious
-     - Kick cut five times, 2.1 kOhm string, end resistance inside the 0.8 Ohm budget.
+     - Kick cut five times, 2.1 kOhm string, end resistance inside the 0.8 Ohm budget. In the whole
+       converter tap 1 still ends its track 0.18 LSB above its divider value at tt, and the VIN path
+       holds 0.33 LSB low (doc/failures/path_offset_converter.rst), so this stays open.
      - ``input_path`` deck; the path offset of the convert bench.
    * - V4
      - No start state existed without a preset.

@@ -1,0 +1,47 @@
+Path offset larger in the whole converter than in the sampler deck
+===================================================================
+
+Seen
+----
+In the README's CI run the convert bench put the voltage held through the VIN path 0.33 LSB (tt),
+0.30 LSB (ss) and 0.38 LSB (ff) under the one held through the same tap. The ``input_path`` deck,
+which runs the sampler, string and clock_driver alone, gives 0.02 LSB or less.
+
+Where it arises
+---------------
+Taps 1 and 16 were converted at tt through both paths with the convert bench's runner, the hold
+node and the calibration bus read at fixed instants (a scratch command bench through
+``signoff sim`` on the drawn core, one conversion of each). The track ends at 18 ns and the held
+value is read at 23 ns.
+
+=====================  ==========  ==========  ==========  ==========
+Node, instant          tap 16      VIN 16      tap 1       VIN 1
+=====================  ==========  ==========  ==========  ==========
+hold, 17.9 ns          1.05007 V   1.04999 V   0.76917 V   0.76874 V
+bus, 18.5 ns           1.03555 V   1.03248 V   0.75757 V   0.75260 V
+hold, 18.5 ns          1.03121 V   1.03027 V   0.75248 V   0.75106 V
+bus, 19 ns             1.04551 V   1.04315 V   0.76730 V   0.76241 V
+hold, 23 ns (held)     0.83591 V   0.83553 V   0.65354 V   0.65300 V
+bus, 23 ns             1.05008 V   1.01993 V   0.76917 V   0.74157 V
+=====================  ==========  ==========  ==========  ==========
+
+Two parts add up to the offset:
+
+- At the end of the track the VIN path sits on the source's voltage (1.05 and 0.76875 V), but
+  tap 1 sits 0.42 mV (0.18 LSB) above its divider value and tap 16 0.07 mV above. The sampler
+  deck found 0.14 mV at tap 1, so the string carries more error in the whole converter, against
+  the 0.1 LSB that every tap must meet.
+- The sampling switch turns off over several hundred picoseconds. Its charge pulls the bus down by
+  12 to 18 mV, and while the switch still conducts the hold node follows the bus back up. A tap restores
+  the bus faster than 1 kOhm and the input select do, so the VIN path holds a further 0.15 LSB
+  (tap 1) to 0.19 LSB (tap 16) lower. After the select opens, the bus falls by another 27 to 30
+  mV, which the hold node no longer sees.
+
+Fix
+---
+Not fixed, and the figure stays on the pending list (path_offset). Two mends follow from the
+table. The tap's own error needs the string's current path traced in the whole converter (the
+sampler's reference pin shares ``vrefn`` with the string's foot). The source dependence needs
+either a sharper switch-off of the sampling switch or the same source impedance on both paths, for
+example about 1 kOhm between the selected tap and the bus, which still settles well inside the
+18 ns track.
