@@ -11,7 +11,7 @@ Where it arises
 ---------------
 Taps 1 and 16 were converted at tt through both paths with the convert bench's runner, the hold
 node and the calibration bus read at fixed instants (a scratch command bench through
-``signoff sim`` on the drawn core, one conversion of each). The track ends at 18 ns and the held
+``signoff sim`` on the drawn core, one conversion of each, not kept in the project). The track ends at 18 ns and the held
 value is read at 23 ns.
 
 =====================  ==========  ==========  ==========  ==========
@@ -31,17 +31,23 @@ Two parts add up to the offset:
   tap 1 sits 0.42 mV (0.18 LSB) above its divider value and tap 16 0.07 mV above. The sampler
   deck found 0.14 mV at tap 1, so the string carries more error in the whole converter, against
   the 0.1 LSB that every tap must meet.
-- The sampling switch turns off over several hundred picoseconds. Its charge pulls the bus down by
-  12 to 18 mV, and while the switch still conducts the hold node follows the bus back up. A tap restores
-  the bus faster than 1 kOhm and the input select do, so the VIN path holds a further 0.15 LSB
-  (tap 1) to 0.19 LSB (tap 16) lower. After the select opens, the bus falls by another 27 to 30
-  mV, which the hold node no longer sees.
+- The sampling switch opens between 18.2 and 18.5 ns. Over that time the hold node of a VIN
+  conversion falls 0.9 to 1.0 mV further than that of the tap conversion, and this adds 0.15 LSB (tap 1)
+  to 0.19 LSB (tap 16) to the offset. Its charge also pulls the bus down by 12 to 18 mV, and after
+  the select opens the VIN path's bus falls by another 27 to 30 mV, which the hold node no longer
+  sees.
+
+A 1 kOhm resistor between the string and the bus was then tried in a copy of the top netlist, to
+give the tap path the VIN path's source impedance. The tap's bus then recovered more slowly than
+the VIN path's (1.0407 against 1.0433 V at 19 ns for tap 16), yet the held values still differed
+by 0.39 mV at tap 16 and 0.53 mV at tap 1, as before. The source impedance is therefore not the
+cause. The difference follows the mode of the conversion, and what differs between the modes at
+the switch-off is the input select opening beside the sampling switch and the track signal that
+clock_driver raises for each path.
 
 Fix
 ---
-Not fixed, and the figure stays on the pending list (path_offset). Two mends follow from the
-table. The tap's own error needs the string's current path traced in the whole converter (the
-sampler's reference pin shares ``vrefn`` with the string's foot). The source dependence needs
-either a sharper switch-off of the sampling switch or the same source impedance on both paths, for
-example about 1 kOhm between the selected tap and the bus, which still settles well inside the
-18 ns track.
+Not fixed, and the figure stays on the pending list (path_offset). The tap's own error needs the
+string's current path traced in the whole converter (the sampler's reference pin shares ``vrefn``
+with the string's foot). The mode-dependent part needs the two paths' switch-off compared node by
+node in the sampler and clock_driver.
