@@ -41,13 +41,16 @@ A 1 kOhm resistor between the string and the bus was then tried in a copy of the
 give the tap path the VIN path's source impedance. The tap's bus then recovered more slowly than
 the VIN path's (1.0407 against 1.0433 V at 19 ns for tap 16), yet the held values still differed
 by 0.39 mV at tap 16 and 0.53 mV at tap 1, as before. The source impedance is therefore not the
-cause. The difference follows the mode of the conversion, and what differs between the modes at
-the switch-off is the input select opening beside the sampling switch and the track signal that
-clock_driver raises for each path.
+cause, and the difference follows the mode of the conversion. The sampler's ``track`` signal, which
+opens the sampling switch, falls in 80 ps from 90% to 10% of VDD in both modes, 20 ps later in the
+VIN mode, so its edge is not the cause either. What is left is the state of the bus around the
+opening switch: in the VIN mode the select switch is still on, with its boosted gate and channel on
+the bus, and in the tap mode a tap switch is on instead.
 
 Fix
 ---
 Not fixed, and the figure stays on the pending list (path_offset). The tap's own error needs the
 string's current path traced in the whole converter (the sampler's reference pin shares ``vrefn``
-with the string's foot). The mode-dependent part needs the two paths' switch-off compared node by
-node in the sampler and clock_driver.
+with the string's foot). The mode-dependent part needs the charge that leaves the sampling switch
+traced into the bus and the hold node in each mode, with the select switch's gate and channel
+included.
