@@ -43,14 +43,23 @@ the VIN path's (1.0407 against 1.0433 V at 19 ns for tap 16), yet the held value
 by 0.39 mV at tap 16 and 0.53 mV at tap 1, as before. The source impedance is therefore not the
 cause, and the difference follows the mode of the conversion. The sampler's ``track`` signal, which
 opens the sampling switch, falls in 80 ps from 90% to 10% of VDD in both modes, 20 ps later in the
-VIN mode, so its edge is not the cause either. What is left is the state of the bus around the
-opening switch: in the VIN mode the select switch is still on, with its boosted gate and channel on
-the bus, and in the tap mode a tap switch is on instead.
+VIN mode, so its edge is not the cause either.
+
+Two more scratch runs of tap 16 and VIN 16 narrowed it further:
+
+- A bus capacitor of 0.6 pF instead of 0.3 pF halved the bus's dip (10 mV against 15 to 17 mV) but
+  left the held values 0.39 mV apart at tap 16 and 0.56 mV at tap 1. The bus is not the cause.
+- ``bp``, ``ground_on`` and ``reference_on`` switch within 1 ps of each other in the two modes, and
+  ``track`` falls 22 ps later in the VIN mode. From 18.2 to 19 ns the hold node drops 16.1 mV in
+  the tap mode and 16.6 mV in the VIN mode.
+
+The sampling switch therefore puts about 3% more charge on the hold node when it opens in the VIN
+mode, with the same edge, the same bus voltage and the same plate timing. The cause inside the
+switch (its boosted gate level or its discharge path in each mode) has not been found.
 
 Fix
 ---
 Not fixed, and the figure stays on the pending list (path_offset). The tap's own error needs the
 string's current path traced in the whole converter (the sampler's reference pin shares ``vrefn``
-with the string's foot). The mode-dependent part needs the charge that leaves the sampling switch
-traced into the bus and the hold node in each mode, with the select switch's gate and channel
-included.
+with the string's foot). The mode-dependent part needs the sampling switch's boosted gate and its
+discharge compared in the two modes.
