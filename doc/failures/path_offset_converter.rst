@@ -54,12 +54,16 @@ Two more scratch runs of tap 16 and VIN 16 narrowed it further:
   the tap mode and 16.6 mV in the VIN mode.
 
 The sampling switch therefore puts about 3% more charge on the hold node when it opens in the VIN
-mode, with the same edge, the same bus voltage and the same plate timing. The cause inside the
-switch (its boosted gate level or its discharge path in each mode) has not been found.
+mode, with the same edge, the same bus voltage and the same plate timing. A last run read the
+switch's own nodes: at 18.2 ns its boosted gate stood at 2.455 V in the tap mode and 2.514 V in the
+VIN mode, 59 mV more drive above the same 1.05 V input, which fits the larger charge. The ring's
+reset and the tail node were the same in both modes to 0.3 mV. Why the boost differs has not been
+found. The bus enters the track from different states in the two modes (held by the tap, or left
+floating about 30 mV low by the opened select), which is where to look next.
 
 Fix
 ---
 Not fixed, and the figure stays on the pending list (path_offset). The tap's own error needs the
 string's current path traced in the whole converter (the sampler's reference pin shares ``vrefn``
-with the string's foot). The mode-dependent part needs the sampling switch's boosted gate and its
-discharge compared in the two modes.
+with the string's foot). The mode-dependent part needs the sampling switch's boost made the same in
+both modes, which starts with finding where the boost capacitor's charge differs.
