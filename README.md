@@ -54,8 +54,9 @@ with 2 steps out of order against none. We keep the enable devices.
 The ring core is simulated from its drawn layout (capacitance-only extraction) in every bench of
 the converter. Every other block is its transistor-level schematic with estimated wire loads.
 
-The CI run named below is `.ci/run` on a clean clone of commit "Largest step chosen on the drawn
-core, midpoints at every corner in CI, alignment period from the ph1 rises that fit". It ended
+The CI run named below is `.ci/run` on a clean clone of commit 0f6fdfe ("Largest step chosen on
+the drawn core, midpoints at every corner in CI, alignment period from the ph1 rises that fit"),
+with HOME empty. It ended
 SIGNOFF OPEN for both configurations, with every failing item on the pending list. Later commits
 change documents and the reasons in the pending list only, and `.ci/run` was not repeated on them.
 
