@@ -71,5 +71,6 @@ is about 5,000 time points and 17,000 iterations, about 95 s alone.
 In the CI run named in the README, at 40 ps at tt and ss and 30 ps at ff on the drawn core, the
 conversions took 127 s of CPU at tt, 87 s at ss and 120 s at ff. The run before, at 20 ps and
 10 ps, took 169 s, 146 s and 315 s. The budget of 60 s at tt is not met and stays on the pending
-list. The step can grow no further, and bypass moves codes, so the next levers are fewer devices
-(the 33 tap switches are 264 of the 1,116) and a shorter run.
+list. At ff the step can grow no further, and bypass moves codes. Steps above 40 ps at tt and ss
+were not tried. The other levers left are fewer devices (the 33 tap switches are 264 of the 1,116)
+and a shorter run.

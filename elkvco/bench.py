@@ -19,8 +19,8 @@ TRACK_NS = 18
 RAW_BITS = 11
 
 # LARGEST SIMULATOR STEP
-# The largest step at each corner that keeps every code of the convergence check within one raw
-# code of a 5 ps run (doc/simulation.rst).
+# The largest step tried at each corner that keeps every code of the convergence check within one
+# raw code of a 5 ps run (doc/simulation.rst).
 STEP_PS = {"tt": 40, "ss": 40, "ff": 30}
 
 # SAMPLER TRANSFER
