@@ -33,26 +33,44 @@ test: all build/rtl/decode_tb
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES
+# Every run of a target goes ahead even when an earlier one misses a row or fails, and the target
+# fails at the end, naming the runs that did not pass.
+FAILED_RUNS = if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
+
 typ: all
-	$(SIGNOFF) sim $(CONFIG) convert --corner tt
-	$(SIGNOFF) sim $(CONFIG) step --corner tt
+	@failed=; \
+	for bench in convert step; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || failed="$$failed $$bench:tt"; \
+	done; \
+	$(FAILED_RUNS)
 
 corners: all
+	@failed=; \
 	for corner in ss ff; do \
-	  $(SIGNOFF) sim $(CONFIG) convert --corner $$corner || exit 1; \
-	  $(SIGNOFF) sim $(CONFIG) step --corner $$corner || exit 1; \
-	done
+	  for bench in convert step; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || failed="$$failed $$bench:$$corner"; \
+	  done; \
+	done; \
+	$(FAILED_RUNS)
 
 convergence: all
+	@failed=; \
 	for corner in tt ss ff; do \
-	  $(SIGNOFF) sim benches/sweeps.toml convergence --corner $$corner --out build/signoff/convergence_$$corner || exit 1; \
-	done
+	  $(SIGNOFF) sim benches/sweeps.toml convergence --corner $$corner --out build/signoff/convergence_$$corner \
+	    || failed="$$failed convergence:$$corner"; \
+	done; \
+	$(FAILED_RUNS)
+
+MC_RUNS := ss:-40:ss_cold ss:125:ss_hot ff:-40:ff_cold ff:125:ff_hot
 
 mc: all
-	$(SIGNOFF) sim benches/mismatch.toml mismatch --corner ss --samples 10 --at temp=-40 -j 4 --out build/mc/ss_cold
-	$(SIGNOFF) sim benches/mismatch.toml mismatch --corner ss --samples 10 --at temp=125 -j 4 --out build/mc/ss_hot
-	$(SIGNOFF) sim benches/mismatch.toml mismatch --corner ff --samples 10 --at temp=-40 -j 4 --out build/mc/ff_cold
-	$(SIGNOFF) sim benches/mismatch.toml mismatch --corner ff --samples 10 --at temp=125 -j 4 --out build/mc/ff_hot
+	@failed=; \
+	for run in $(MC_RUNS); do \
+	  corner=$${run%%:*}; rest=$${run#*:}; temp=$${rest%%:*}; name=$${rest#*:}; \
+	  $(SIGNOFF) sim benches/mismatch.toml mismatch --corner $$corner --samples 10 --at temp=$$temp -j 4 \
+	    --out build/mc/$$name || failed="$$failed mismatch:$$name"; \
+	done; \
+	$(FAILED_RUNS)
 
 core: build/layout/ring_core.mag
 
@@ -71,8 +89,11 @@ signoff: all
 
 # DESIGN-TIME BLOCK BENCHES
 blocks: all
-	$(SIGNOFF) sim benches/blocks/ring.toml ring_sweep --corner tt
-	$(SIGNOFF) sim benches/blocks/ring.toml ring_sweep --corner ss
+	@failed=; \
+	for corner in tt ss; do \
+	  $(SIGNOFF) sim benches/blocks/ring.toml ring_sweep --corner $$corner || failed="$$failed ring_sweep:$$corner"; \
+	done; \
+	$(FAILED_RUNS)
 
 # CROSSED CORNERS
 # The netlists and block decks are copied first, so that a cell or deck edited during the runs
@@ -81,17 +102,26 @@ CROSSED_CORNERS := ff_cold ss_hot ff_low_hot ss_passives_low ff_passives_high
 CROSSED_BENCHES := readout_count readout_quantizer ring_sweep input_step timing_driver input_reference input_boost
 CROSSED_RUNS := alignment:ff_cold $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),$(bench):$(corner)))
 
+# Each run's log is printed once all have ended, so that the figures of two parallel runs do not
+# interleave.
 crossed: all
 	rm -rf build/crossed
 	mkdir -p build/crossed
 	cp -a build/spice build/crossed/spice
 	cp -a benches/blocks build/crossed/blocks
-	printf '%s\n' $(CROSSED_RUNS) | ALIGNMENT_WORKERS=1 xargs -P 2 -n 1 sh -c '\
+	@printf '%s\n' $(CROSSED_RUNS) | ALIGNMENT_WORKERS=1 xargs -P 2 -n 1 sh -c '\
 	  bench=$${0%%:*}; corner=$${0#*:}; run=build/crossed/$${bench}_$$corner; \
 	  if $(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner --out $$run \
 	      -D netlist=build/crossed/spice -D blocks=build/crossed/blocks > $$run.log 2>&1; \
 	  then echo "$$bench $$corner: done"; \
-	  else echo "$$bench $$corner: FAILED (see $$run.log)"; exit 1; fi'
+	  else echo "$$bench $$corner: FAILED (see $$run.log)"; touch $$run.failed; fi'; \
+	failed=; \
+	for run in $(CROSSED_RUNS); do \
+	  name=build/crossed/$${run%%:*}_$${run#*:}; \
+	  echo "== $$run"; cat $$name.log; \
+	  if [ -e $$name.failed ]; then failed="$$failed $$run"; fi; \
+	done; \
+	$(FAILED_RUNS)
 
 clean:
 	rm -rf build

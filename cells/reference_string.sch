@@ -30,12 +30,12 @@ C {lab_pin.sym} 220 -550 0 1 {name=l15 lab=power_on}
 C {lab_pin.sym} 220 -490 0 1 {name=l16 lab=vss}
 T {drives the switch gate} 140 -475 0 0 0.15 0.15 {}
 T {POWER SWITCH} 360 -760 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -640 0 0 {name=M5 W=3600 L=0.15 nf=360 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -640 0 0 {name=M5 W=10800 L=0.15 nf=1080 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 -640 0 0 {name=l17 lab=power_on}
 C {lab_pin.sym} 420 -640 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 420 -670 0 1 {name=l19 lab=string_bottom}
 C {lab_pin.sym} 420 -610 0 1 {name=l20 lab=vrefn}
-T {under 0.8 ohm at ss} 340 -595 0 0 0.15 0.15 {}
+T {0.24 ohm at ss, so the string current moves tap 1 by 0.03 LSB} 340 -595 0 0 0.15 0.15 {}
 T {Tap 0 is taken at the vrefn pin, so the switch drop never reaches it.} 340 -560 0 0 0.2 0.2 {}
 T {STRING} -40 -400 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R1 W=5.73 L=1.0 model=res_high_po spiceprefix=X mult=2}

@@ -78,10 +78,23 @@ Reference string
 ----------------
 
 The string is 32 segments of two res_high_po (W 5.73 um, L 1.0 um) in parallel, about 64 Ohm each
-and about 2.1 kOhm in all at tt (the ``input_reference`` deck draws 260 uA at ss), so a tap's
-source resistance is at most about 0.55 kOhm. The power
-switch at VREFN is an nfet_01v8_lvt of 3600 um, which is on only while ``cal`` is high; tap 0 is
-taken at the VREFN pin.
+and about 2.1 kOhm in all at tt (the ``input_reference`` deck draws 290 uA at tt and 260 uA at ss),
+so a tap's source resistance is at most about 0.55 kOhm. The power switch at VREFN is an
+nfet_01v8_lvt of 10,800 um (1,080 fingers), which is on only while ``cal`` is high; tap 0 is taken
+at the VREFN pin.
+
+The string's current flows only while calibrating, so any drop that it makes is in the table and
+not in service conversions. Inside the IP that drop is the power switch's, and it moves tap k by
+I R (32 - k)/32, most at tap 1. The budget for it is 0.05 LSB (0.117 mV) at every tap. With the
+first switch of 3600 um tap 1 sat 0.126 mV (tt), 0.180 mV (ss) and 0.158 mV (ff) above the divider
+of the two pins, so the switch was made three times as wide (about 0.24 Ohm at ss). The
+sampler's plates take VREFN at the pin, beside the string's foot and not through it, so none of the
+switch's drop reaches the held value.
+
+The drop across the reference source itself cannot be removed inside the IP, since the string's
+current reaches the pins through it. The largest source impedance that the IP needs is 0.25 Ohm on
+each of VREFP and VREFN. It moves tap 1 by a further 0.07 mV, and the benches drive both pins
+through it.
 
 Timing
 ------
@@ -150,6 +163,13 @@ ss       -0.000 LSB  -0.000 LSB  0.001 LSB   0.687
 ff       -0.005 LSB  -0.003 LSB  0.002 LSB   0.701
 =======  ==========  ==========  ==========  ======
 
+In the whole converter, with the 10,800 um power switch, 0.25 Ohm on each reference pin and the
+calibration bus started where the previous conversion leaves it, the held values through the VIN
+path sat 0.071 LSB (tap 1), 0.035 LSB (tap 16) and 0.000 LSB (tap 31) under those through the taps
+at tt, against 0.33 LSB in the README's CI run. These are the six conversions of the convert bench's
+path offset alone, run with ``benches/convert.py --path`` as a command bench at tt (40 ps, drawn
+ring core). The ss and ff corners were not run.
+
 Tap settling. The hold node at the end of every track is compared with the ideal divider value.
 The error is the same in every conversion after a change of tap, including the first, and equals
 the tap's own DC error from the power switch (largest at tap 1), so the sampler's kick has settled
@@ -164,9 +184,22 @@ ff       input_path      1, 16, 31, two conversions each    0.094 LSB (tap 1)
 ff       input_tap_step  15, 16, 17, four conversions each  0.051 LSB (tap 15)
 =======  ==============  =================================  ====================
 
-Reference string, ``input_reference`` deck at ss: 260 uA while calibrating, 0.09 nA idle, worst
-tap error 0.18 mV (0.077 LSB) at tap 1. The ``input_boost`` deck gives the static boosts (gate less
-tap after 375 ns) below. The conversion bench starts a selected tap switch from these values.
+Reference string, ``input_reference`` deck (``signoff sim benches/blocks/input.toml
+input_reference --corner C``), with 0.25 Ohm on each pin. The error inside the IP is each tap
+against the divider of the two pins, and the error with the source is against the ideal divider
+of the sources. Both are worst at tap 1.
+
+=======  ==============  ===========  ======================  ======================
+Corner   While on        Idle         Inside the IP           With the source
+=======  ==============  ===========  ======================  ======================
+tt       290 uA          0.16 nA      0.048 mV (0.020 LSB)    0.117 mV (0.050 LSB)
+ss       260 uA          0.09 nA      0.060 mV (0.026 LSB)    0.121 mV (0.052 LSB)
+ff       324 uA          94 nA        0.052 mV (0.022 LSB)    0.129 mV (0.055 LSB)
+=======  ==============  ===========  ======================  ======================
+
+The same deck on a copy of the netlist with the first switch of 3600 um gave 0.126, 0.180 and
+0.158 mV inside the IP, and 48 nA idle at ff. The ``input_boost`` deck gives the static boosts (gate
+less tap after 375 ns) below. The conversion bench starts a selected tap switch from these values.
 
 =======  ======  =======  =======
 Corner   Tap 0   Tap 16   Tap 32
@@ -190,20 +223,13 @@ about 0.1 V on the 100 ps edges of the clock driver.
 Floating nodes
 --------------
 
-While the sampler holds, these nodes have no driver. A conversion bench must start them at the
-values left by the previous conversion of the same input.
-
-===============================  ==========================  ===============================
-Node (in ``elkvco_core``)        Floats                      Start value
-===============================  ==========================  ===============================
-``hold``                         every hold                  held value, 0.70 vin + 0.125 V
-                                                             (see the transfer table)
-``xref.xK.gate``,                in calibration, for the     tap plus the tap boost
-``xref.xK.top`` (K = tap + 1)    selected tap                (boost table)
-===============================  ==========================  ===============================
-
-Everything else is driven in hold. The bootstrap capacitor of the sampling switch is recharged
-through its own devices (top plate at VDD, bottom plate at VSS), and the two plates sit at VREFN
+While the sampler holds, the hold node has no driver, and neither has the calibration bus in
+service (the input select and every tap switch are off). In calibration the selected tap switch's
+boosted gate and top plate float too. The conversion benches find these nodes from the operating
+point and start them at the values that the previous conversion of the same input leaves
+(doc/simulation.rst). Everything else in the sampler is driven in hold except the stack node
+``reference_stack``. The bootstrap capacitor of the sampling switch is recharged through its own
+devices (top plate at VDD, bottom plate at VSS), and the two plates sit at VREFN
 (``sampled_plate``) and VSS (``shift_plate``). The input select recharges its own capacitor in
 every hold, like the sampling switch. The bottom plate of the selected tap switch sits at its tap.
 
@@ -211,6 +237,6 @@ Not run
 -------
 
 - Mismatch of the input path.
-- ``input_tap_step`` at tt and ss, and ``input_reference`` at tt and ff.
+- ``input_tap_step`` at tt and ss.
 - Leakage of the static boost over a whole 1.7 us tap at ff, 125 C. The ``input_tap_step`` deck
   holds each tap for 400 ns.

@@ -12,17 +12,58 @@ A conversion starts where the previous conversion of the same input left the con
 of its count.
 
 - An operating-point pass holds the logic's three outputs at their reset levels, the sampler in
-  hold (``trk_vin``, ``trk_cal`` and ``bp`` low) and the ring in reset.
-- The nodes that float in hold start at the values that the previous conversion leaves: the hold
-  node at 0.7 vin + 0.125 V of the previous input, and, for a tap, the static boost of the tap
-  switch held before (gate and top plate at the tap plus the boost that the ``input_boost`` deck
-  measured at that corner). Every other node is driven and finds its own level.
-- The transient starts from every node voltage of that pass with ``uic``. No source touches a node
-  of the converter. The logic's outputs rise from zero as it leaves reset, which fires PHIBUF as at
-  the end of a count, and the track that follows runs in full (18 ns) before the hold and the
+  hold (``trk_vin``, ``trk_cal`` and ``bp`` low) and the ring in reset, and holds nothing else.
+- The nodes that float in hold are read from that operating point and the netlist
+  (``bench.floating_nodes``). Starting from the supplies, the sources and the converter's input
+  pins, a node is driven if a resistor joins it to a driven node, or a channel whose gate stands
+  more than 0.3 V past the driven side (above it for an NMOS, below it for a PMOS). Every other node
+  floats. The floating node's own level is never used, because it sits wherever gmin leaves it.
+  At ss the calibration bus sat at 0.07 V there, and an idle tap switch whose gate stood at 0.39 V
+  looked on against it.
+- A second pass holds each floating node that has a start value at that value, and the search is
+  repeated on its operating point until no new such node appears. The start values are the ones
+  that the previous conversion leaves:
+
+  ==============================  ==========================================================
+  Node                            Start value
+  ==============================  ==========================================================
+  ``hold``                        0.7 vin + 0.125 V of the previous input
+  ``cal_bus``, in service         previous input plus the select's turn-off step
+                                  (``bench.SELECT_STEP``)
+  ``cal_bus``, in calibration     the tap held before (the tap switch also drives it)
+  ``xref.xK.gate`` and ``top``    the tap held before (K = tap + 1) plus the static boost
+                                  that the ``input_boost`` deck measured
+  ==============================  ==========================================================
+
+  Floating nodes without a start value (stack nodes of the ring's break links and of the counter
+  and clock-driver gates, the pulsed buffers' tails, the sampler's ``reference_stack``) stay where
+  the operating point leaves them.
+- The transient starts from every node voltage of the last pass with ``uic``. No source touches a
+  node of the converter. The logic's outputs rise from zero as it leaves reset, which fires PHIBUF
+  as at the end of a count, and the track that follows runs in full (18 ns) before the hold and the
   80 ns count.
-- A step conversion starts from the held value of the other end of the range, and the source moves
-  at 0.2 ns, at the start of the track.
+- A step conversion starts from the state of the other end of the range, and the source moves at
+  0.2 ns, at the start of the track.
+
+In service no device drives the bus in hold. The input select opens a few gate delays after the
+sampling switch, and its channel charge leaves the bus 24 to 34 mV below the input until the next
+track. The step was measured by starting a conversion at its own input and reading the bus at the
+end of its count, at midpoints 0, 16 and 31 at tt, ss and ff.
+
+The start state was checked at tt by converting midpoints 0, 16 and 31 and tap 16 from it and
+reading every floating node at the end of the count, which is where the next conversion of the same
+input starts (a scratch script around ``bench.run_one`` with ``watch_start``, at 40 ps).
+
+- The bus and the selected tap switch's gate and top plate ended within 0.1 mV of their start
+  values.
+- The hold node ended 10 mV (midpoint 0), 26 mV (midpoint 16), 33 mV (midpoint 31) and 25 mV
+  (tap 16) below its start value, because the converter's transfer is not 0.7 vin + 0.125 V. The
+  held value still settles in the track, and the transfer in ``bench.py`` is to be replaced by the
+  one measured with the ring's own tail.
+- The sampler's ``reference_stack`` starts at 1.65 V and ends at 1.09 V.
+- The stack nodes of the ring and counters and the pulsed buffers' tails were not compared, because
+  the ring and counters still run at the end of the count and the operating point starts them in
+  reset.
 
 The bench's last CLK high phase is cut to 2.5 ns, so the logic reads the code 2.5 ns after the count
 ends instead of 10 ns. The latches and the counter gate have settled long before, and this saves
@@ -32,14 +73,57 @@ first steps of the ``uic`` start.
 Largest step
 ------------
 
-The ring needs a fixed largest step. We chose it by converting the bottom, middle and top
-midpoints (0, 16 and 31) at every corner against a 5 ps reference, on the drawn and extracted ring
-core. A setting that moves any code by more than one raw code is not used.
+The ring needs a fixed largest step. A coarse step changes the ring's frequency smoothly with its
+input, and the 33-tap table calibrates that out, so the step is judged on the figures that the rows
+judge and not on raw codes. A raw code is worth 0.4 LSB of a calibrated midpoint in a 20-code
+segment, which is too coarse for a tolerance of 0.1 LSB, so every figure is taken from the
+continuous phase count at the sampling instant.
 
-The runs were made by ``make convergence`` (``benches/convergence.py``, one ``signoff sim`` of
-``benches/sweeps.toml`` at each corner, the three corners side by side with six simulations on the
-eight cores). The 5 ps codes were 137, 348 and 543 at tt, 40, 213 and 395 at ss, and 294, 521 and
-716 at ff.
+- The eight pair differences ph[2k-1] - ph[2k], which the pulsed buffers sense, are saved with
+  PHIBUF and the ring reset (``bench.phase_probe``). Each zero crossing after the hold is one step,
+  and the steps must come in the ring's order (pair 1 rises first, pairs 2 to 8 follow, then all
+  eight fall in the same order), or the run fails.
+- The sampling instant is PHIBUF rising through VDD/2 at the end of the count. The count there is
+  the number of steps before it plus the place of the instant between the two crossings around it
+  (``measure.phase_count``), which is 16 x periods + P and its fraction. When the reset cuts off the
+  step after the instant, that step is taken as long as the same step one period before.
+- The spread of the 16 step times is the range of each step's mean duration over the whole periods
+  before the instant, leaving out the first period, in percent of the mean step.
+
+``make convergence`` (``benches/convergence.py``) converts tap k, midpoint k and tap k + 1 of the
+bottom, middle and top segments (k = 0, 16 and 31) at 5 ps and at each candidate step (20, 30 and
+40 ps). For each candidate it prints how far the calibrated midpoint 8k + 8 (m - R_k)/(R_k+1 - R_k)
+moved (LSB), how far the segment's length R_k+1 - R_k moved (%), how far the spread moved (points)
+and the CPU a conversion. A candidate stands where, in every segment, the midpoint moves by at most
+0.1 LSB, the length by at most 2% and the spread by at most 2 points. A subset runs with
+``--segments`` and ``--candidates``.
+
+Only the top segment at tt has been run so far (``benches/convergence.py --segments 31
+--candidates 40`` as a command bench at tt, two simulations at a time on a shared machine, with the
+drawn ring core, whose period at the top was 1.54 ns at the time). The 40 ps step stands there:
+
+==================================  ==========  ==========  ==========
+Figure                              5 ps        40 ps       Moved
+==================================  ==========  ==========  ==========
+Tap 31, tap 32 (continuous count)   807.02,     804.71,     \-
+                                    825.10      822.98
+Raw codes of tap 31, mid 31, tap 32 809, 818,   807, 816,   2 codes
+                                    827         825
+Calibrated midpoint 31              251.957     251.977     0.021 LSB
+Segment length                      18.08       18.26       1.03%
+Step spread (worst of the three)    34.1%       35.2%       1.11 points
+CPU a conversion                    484 s       101 s       \-
+==================================  ==========  ==========  ==========
+
+Every raw code moved by two, which the earlier rule would have refused, while the calibrated
+midpoint moved by a fifth of its tolerance. The bottom and middle segments and the ss and ff
+corners were not run.
+
+The runs below chose the steps in use now by the earlier rule, under which no raw code of
+midpoints 0, 16 and 31 could move by more than one from a 5 ps run. They were made by ``make
+convergence`` on the drawn and extracted ring core, the three corners side by side with six
+simulations on the eight cores. The 5 ps codes were 137, 348 and 543 at tt, 40, 213 and 395 at
+ss, and 294, 521 and 716 at ff.
 
 =====================  =====  =====  =====  ==============================
 Setting                tt     ss     ff     CPU a conversion (tt, ss, ff)
@@ -74,3 +158,25 @@ conversions took 127 s of CPU at tt, 87 s at ss and 120 s at ff. The run before,
 list. At ff the step can grow no further, and bypass moves codes. Steps above 40 ps at tt and ss
 were not tried. The other levers left are fewer devices (the 33 tap switches are 264 of the 1,116)
 and a shorter run.
+
+A profile of midpoint 16 at tt and 40 ps (``rusage all`` after the transient, with other simulations
+on the eight cores) took 102.6 s. Device load was 79.0 s (77%), factoring
+8.6 s, solving 2.7 s and truncation 3.6 s, over 13,215 Newton iterations and 3,186 time points, of
+which 322 were rejected. The circuit has 6,580 equations and 1,176 MOSFETs (ring 297, tap switches
+and string 269, counters 221, fine quantizer 192, clock driver 144, sampler 53). ngspice gives no
+split of the load by instance. With one BSIM4 model for every device, the load follows the device
+count, which puts the 32 idle tap switches (256 devices) at about a fifth of it.
+
+The two operating points that find the floating nodes add about 4 to 9 s of wall time each before
+the transient.
+
+The levers left, each to be taken only once the convergence check above passes with it at the
+bottom, middle and top of every corner:
+
+- A larger step at tt and ss. At the top of tt, 40 ps moved the calibrated midpoint by a fifth of
+  the tolerance, and the points fall about as the step grows.
+- ``.options bypass=1``, which skips devices whose terminals have not moved, most of all the idle
+  tap switches. It saved 25% on the first cut, and moved a raw code by two there, which the
+  continuous check may or may not allow.
+- Fewer devices in the tap switch (eight MOSFETs each, 32 of them idle in every conversion).
+- Fewer rejected time points (10% of them here), through ``xtrtol``.

@@ -7,26 +7,36 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from elkvco import measure
 from elkvco.measure import MeasureError
+from elkvco.terminals import GROUND, KIT_DEVICE, read_subckts
 
 VREFP = 1.35
 VREFN = 0.75
 TAP_STEP = (VREFP - VREFN) / 32
 SOURCE_OHMS = 1000
+REFERENCE_OHMS = 0.25  # largest reference source impedance that the IP needs
 CLOCK_NS = 20
 COUNT_NS = 80
 TRACK_NS = 18
 RAW_BITS = 11
 
 # LARGEST SIMULATOR STEP
-# The largest step tried at each corner that keeps every code of the convergence check within one
-# raw code of a 5 ps run (doc/simulation.rst).
+# Chosen under the earlier rule, every raw code of the convergence check within one code of a 5 ps
+# run; the check on continuous counts (doc/simulation.rst) has not been run at every corner.
 STEP_PS = {"tt": 40, "ss": 40, "ff": 30}
 
 # SAMPLER TRANSFER
-# The previous conversion leaves its held value on the tail gate, so a run starts from it.
-HOLD_GAIN = 0.7
-HOLD_OFFSET = 0.125
+# Hold node at the end of a count, with 0.75, 1.05 and 1.35 V held. The previous conversion leaves
+# this value on the tail gate, so a run starts from it. These levels were taken with the input_step
+# deck on a ring whose tail is twice as wide as the landed one (doc/sampler.rst), so they can be a
+# few mV off until the deck is run on the landed core.
+HELD_AT = (0.75, 1.05, 1.35)
+HELD_LEVELS = {
+    "tt": (0.64508, 0.84748, 1.06234),
+    "ss": (0.64391, 0.84540, 1.05700),
+    "ff": (0.64671, 0.85176, 1.07010),
+}
 
 # CAPTURE
 # The bench's last CLK high phase is cut to 2.5 ns, so the logic reads the latched code 2.5 ns
@@ -44,8 +54,24 @@ def tap_voltage(k):
     return VREFN + k * TAP_STEP
 
 
-def held_voltage(vin):
-    return HOLD_GAIN * vin + HOLD_OFFSET
+def held_levels(corner):
+    if corner not in HELD_LEVELS:
+        raise MeasureError(f"no sampler transfer for corner {corner!r}")
+    return HELD_LEVELS[corner]
+
+
+def held_voltage(vin, corner):
+    """Held tail gate for an input, on the parabola through the three measured levels."""
+    (x0, x1, x2), (y0, y1, y2) = HELD_AT, held_levels(corner)
+    return (y0 * (vin - x1) * (vin - x2) / ((x0 - x1) * (x0 - x2))
+            + y1 * (vin - x0) * (vin - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (vin - x0) * (vin - x1) / ((x2 - x0) * (x2 - x1)))
+
+
+def hold_gain(corner):
+    """Mean slope of the sampler's transfer over the input range."""
+    low, _, high = held_levels(corner)
+    return (high - low) / (HELD_AT[2] - HELD_AT[0])
 
 
 @dataclass
@@ -65,6 +91,7 @@ class Conversion:
     stretch_ns: float = 0.0
     previous_tap: int = None
     options: str = ""
+    watch_start: bool = False
 
     @property
     def previous_input(self):
@@ -143,9 +170,9 @@ def _surroundings(c, header, netlist, root):
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 vrefp vrefp_source 0 {VREFP}
-rrefp vrefp_source vrefp 1
+rrefp vrefp_source vrefp {REFERENCE_OHMS}
 vrefn vrefn_source 0 {VREFN}
-rrefn vrefn_source vrefn 1
+rrefn vrefn_source vrefn {REFERENCE_OHMS}
 
 * INPUT THROUGH THE SOURCE RESISTANCE
 {source}
@@ -175,31 +202,70 @@ def tap_boost(k, corner):
     return middle + (high - middle) * (k - 16) / 16
 
 
-def start_state(c, corner):
-    """Nodes that the operating-point pass holds at the state that the previous conversion left.
+# BUS LEFT BY THE INPUT SELECT
+# The select opens after the sampling switch and its channel charge lands on the floating bus, which
+# then stays below the input until the next track. Bus at the end of the count less the input, at
+# midpoints 0, 16 and 31, from a conversion started at the previous input (two in a row).
+SELECT_STEP_AT = (VREFN + 0.5 * TAP_STEP, VREFN + 16.5 * TAP_STEP, VREFN + 31.5 * TAP_STEP)
+SELECT_STEP = {
+    "tt": (-0.0268, -0.0298, -0.0324),
+    "ss": (-0.0237, -0.0263, -0.0288),
+    "ff": (-0.0278, -0.0313, -0.0343),
+}
 
-    The sampler holds and the ring is reset, as at the end of a count. The hold node floats there,
-    so it starts at the previous held value, and the static boost of the tap held before floats
-    at its own level.
+
+def select_step(vin, corner):
+    """Interpolated between the measured inputs and held flat beyond them."""
+    if corner not in SELECT_STEP:
+        raise MeasureError(f"no select step for corner {corner!r}")
+    steps = SELECT_STEP[corner]
+    if vin <= SELECT_STEP_AT[0]:
+        return steps[0]
+    for (v0, v1), (s0, s1) in zip(zip(SELECT_STEP_AT, SELECT_STEP_AT[1:]), zip(steps, steps[1:])):
+        if vin <= v1:
+            return s0 + (s1 - s0) * (vin - v0) / (v1 - v0)
+    return steps[-1]
+
+
+# Clock driver outputs at their hold levels. They are driven, and holding them helps the operating
+# point converge.
+HOLD_LEVELS = {"xcore.trk_vin": 0.0, "xcore.trk_cal": 0.0, "xcore.bp": 0.0}
+
+
+def start_value(node, c, corner):
+    """What the previous conversion of the same input leaves on a node that floats in hold, or None.
+
+    The hold node keeps the held value, the bus keeps the input less the select's turn-off step (a
+    tap drives it in calibration), and a selected tap switch keeps its static boost.
     """
-    state = {
-        "xcore.trk_vin": "0",
-        "xcore.trk_cal": "0",
-        "xcore.bp": "0",
-        "xcore.hold": f"{held_voltage(c.previous_input):.6f}",
-    }
+    if node == "xcore.hold":
+        return held_voltage(c.previous_input, corner)
+    if node == "xcore.cal_bus":
+        if c.previous_tap is None and c.tap < 0:
+            return c.previous_input + select_step(c.previous_input, corner)
+        return c.previous_input
     held_tap = c.previous_tap if c.previous_tap is not None else c.tap
-    if held_tap >= 0:
-        boosted = tap_voltage(held_tap) + tap_boost(held_tap, corner)
-        for node in ("gate", "top"):
-            state[f"xcore.xref.x{held_tap + 1}.{node}"] = f"{boosted:.6f}"
+    if held_tap >= 0 and node in (f"xcore.xref.x{held_tap + 1}.gate", f"xcore.xref.x{held_tap + 1}.top"):
+        return tap_voltage(held_tap) + tap_boost(held_tap, corner)
+    return None
+
+
+def start_state(c, corner, floating):
+    """Nodes that the operating-point pass holds: the clock levels, and every floating node that has a
+    start value. A floating node without one stays where the first pass left it."""
+    state = {node: f"{value:.6f}" for node, value in HOLD_LEVELS.items()}
+    for node in floating:
+        value = start_value(node, c, corner)
+        if value is not None:
+            state[node] = f"{value:.6f}"
+    if "xcore.hold" not in state:
+        raise MeasureError(f"{c.name}: the hold node does not float in hold")
     return state
 
 
-def operating_point_deck(c, header, netlist, root, corner):
+def operating_point_deck(c, header, netlist, root, state, output="op.txt"):
     vdd = "{vdd}"
-    held = "\n".join(f"vstart{i} {node} 0 {value}"
-                     for i, (node, value) in enumerate(start_state(c, corner).items()))
+    held = "\n".join(f"vstart{i} {node} 0 {value}" for i, (node, value) in enumerate(state.items()))
     return f"""operating point {c.name}
 {_surroundings(c, header, netlist, root)}
 
@@ -215,7 +281,7 @@ vclear count_clear 0 {vdd}
 set num_threads=1
 set width=1000
 op
-print all > op.txt
+print all > {output}
 .endc
 .end
 """
@@ -225,10 +291,12 @@ def stop_ns(c):
     return TRACK_NS + COUNT_NS + c.stretch_ns + CAPTURE_NS + 0.6
 
 
-def transient_deck(c, step_ps, header, netlist, root, initial, probe=None):
+def transient_deck(c, step_ps, header, netlist, root, initial, probe=None, watch=()):
     """The judged run: no source on any node of the converter, every node starting from `initial`.
 
-    `probe` is a list of nets to save and of control lines to run after the transient.
+    `probe` is a list of nets to save and of control lines to run after the transient. Each node of
+    `watch` is printed 5 ns into the hold, at the end of the count and at the capture, for comparison
+    with its start value.
     """
     vdd = "{vdd}"
     stop = stop_ns(c)
@@ -244,6 +312,13 @@ def transient_deck(c, step_ps, header, netlist, root, initial, probe=None):
                          if node not in LOGIC_OUTPUTS)
     probe_nets, probe_lines = probe or ([], [])
     saved = ["vdd"] + bus("raw", RAW_BITS) + ["raw_valid", "v(xcore.hold)"] + [f"v({n})" for n in probe_nets]
+    saved += [f"v({n})" for n in watch if n != "xcore.hold"]
+    watch_lines = ""
+    for index, node in enumerate(watch):
+        watch_lines += (f"meas tran watch{index}a find v({node}) at={TRACK_NS + 5:.3f}n\n"
+                        f"meas tran watch{index}b find v({node}) at={TRACK_NS + COUNT_NS - 0.1:.3f}n\n"
+                        f"meas tran watch{index}c find v({node}) at={read:.3f}n\n"
+                        f'echo "watch {node} $&watch{index}a $&watch{index}b $&watch{index}c"\n')
     if c.power:
         saved.append("i(vdd)")
 
@@ -284,7 +359,7 @@ meas tran valid find v(raw_valid) at={read:.3f}n
 echo "result_valid = $&valid"
 {chr(10).join(f'echo "result_bit{i} = $&bit{i}"' for i in range(RAW_BITS))}
 echo "result_held = $&held"
-{power_lines}{''.join(line + chr(10) for line in probe_lines)}rusage time
+{power_lines}{watch_lines}{''.join(line + chr(10) for line in probe_lines)}rusage time
 .endc
 .end
 """
@@ -300,6 +375,126 @@ def clock_edges(c):
         points += [f"{rise - 0.1:.4f}n", "0", f"{rise + 0.1:.4f}n", "{vdd}",
                    f"{rise + high_ns - 0.1:.4f}n", "{vdd}", f"{rise + high_ns + 0.1:.4f}n", "0"]
     return points
+
+
+# FLOATING NODES
+# A channel drives the node on its far side once its gate stands this far past the voltage of the
+# driven side (above it for an NMOS, below it for a PMOS). The node's own level is not used, because
+# a floating node sits wherever gmin leaves it and can make a switch look on. Below this a 1 um
+# device moves a 10 fF node by millivolts over a whole hold.
+ON_VOLTS = 0.3
+
+DRIVEN_PORTS = tuple(port for port in CORE_PORTS if port[:2] not in ("fq", "ca", "cb") or port == "cal")
+
+
+def _element_kind(name, model):
+    device = KIT_DEVICE.match(model)
+    if device:
+        kind = device.group(1)
+        if kind.startswith("nfet"):
+            return "nfet"
+        if kind.startswith("pfet"):
+            return "pfet"
+        if kind.startswith("res"):
+            return "resistor"
+        if kind.startswith("cap"):
+            return "capacitor"
+    raise MeasureError(f"{name}: no rule for a device of model {model}")
+
+
+def flatten(subckts, cell, nodes, prefix):
+    """Every element below an instance of `cell` as (name, kind, nets): nfet and pfet (d, g, s, b),
+    resistor, capacitor or source."""
+    if cell not in subckts:
+        raise MeasureError(f"no subcircuit {cell}")
+    ports, body = subckts[cell]
+    if len(ports) != len(nodes):
+        raise MeasureError(f"{prefix}: {cell} has {len(ports)} ports, the instance gives {len(nodes)}")
+    mapping = dict(zip(ports, nodes))
+
+    def net(name):
+        if name in mapping:
+            return mapping[name]
+        return GROUND if name == GROUND else f"{prefix}.{name}"
+
+    found = []
+    for words in body:
+        name = f"{prefix}.{words[0]}"
+        letter = words[0][0]
+        if letter == "x":
+            plain = []
+            for word in words[1:]:
+                if "=" in word:
+                    break
+                plain.append(word)
+            if len(plain) < 2:
+                raise MeasureError(f"instance {name} has no nodes")
+            terminals, model = plain[:-1], plain[-1]
+            if model in subckts:
+                found += flatten(subckts, model, [net(n) for n in terminals], name)
+                continue
+            kind = _element_kind(name, model)
+            count = 4 if kind in ("nfet", "pfet") else 2
+            if len(terminals) < count:
+                raise MeasureError(f"{name}: {model} needs {count} nodes")
+            found.append((name, kind, [net(n) for n in terminals[:count]]))
+        elif letter in "rcv" and len(words) >= 3:
+            kind = {"r": "resistor", "c": "capacitor", "v": "source"}[letter]
+            found.append((name, kind, [net(words[1]), net(words[2])]))
+        elif not words[0].startswith("."):
+            raise MeasureError(f"{name}: no rule for this element")
+    return found
+
+
+def _passes(name, kind, gate, driven_volts):
+    if kind == "nfet":
+        return gate - driven_volts > ON_VOLTS
+    return driven_volts - gate > ON_VOLTS
+
+
+def floating_nodes(elements, volts, driven):
+    """Nets that no channel, resistor or source ties to a driven net, from an operating point."""
+    def level(net):
+        if net == GROUND:
+            return 0.0
+        if net not in volts:
+            raise MeasureError(f"no operating point for net {net}")
+        return volts[net]
+
+    links = {}
+    for name, kind, nets in elements:
+        for net in nets:
+            level(net)
+            links.setdefault(net, [])
+        if kind in ("resistor", "source"):
+            links[nets[0]].append((nets[1], None))
+            links[nets[1]].append((nets[0], None))
+        elif kind in ("nfet", "pfet"):
+            drain, gate, source = nets[:3]
+            links[drain].append((source, (name, kind, gate)))
+            links[source].append((drain, (name, kind, gate)))
+    reached = set()
+    todo = [net for net in set(driven) | {GROUND} if net in links]
+    if not todo:
+        raise MeasureError("no driven net meets the circuit")
+    while todo:
+        net = todo.pop()
+        if net in reached:
+            continue
+        reached.add(net)
+        for other, channel in links[net]:
+            if other in reached:
+                continue
+            if channel is None or _passes(channel[0], channel[1], level(channel[2]), level(net)):
+                todo.append(other)
+    return sorted(net for net in links if net not in reached and net not in driven)
+
+
+def converter_elements(netlist, root):
+    """Every element of the converter, as the benches instance it."""
+    texts = [Path(netlist).read_text(), (Path(root) / "spice" / "elkvco_core.spice").read_text()]
+    ports = [port if port != "0" else GROUND for port in CORE_PORTS]
+    return flatten(read_subckts(texts), "elkvco_core", ports, "xcore")
 
 
 # READING THE RUNS
@@ -355,6 +550,78 @@ def read_results(text, vdd, power=False):
     return values
 
 
+def read_watch(text):
+    """Watched nodes as node -> (5 ns into the hold, end of the count, capture)."""
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "watch":
+            continue
+        try:
+            if len(words) != 5:
+                raise ValueError
+            values[words[1]] = tuple(float(word) for word in words[2:])
+        except ValueError:
+            raise MeasureError(f"unreadable line {line.strip()!r}") from None
+    return values
+
+
+# PHASES AT THE SAMPLING INSTANT
+
+PHASE_NETS = [f"xcore.ph{i}" for i in range(1, 17)] + ["xcore.phibuf", "xcore.rst"]
+PHASE_FILE = "phases.txt"
+
+
+def phase_probe():
+    """Nets and control lines that write the ring's phases, PHIBUF and the ring reset to PHASE_FILE."""
+    vectors = " ".join(f"v({net})" for net in PHASE_NETS)
+    return PHASE_NETS, ["set wr_singlescale", "set wr_vecnames", f"wrdata {PHASE_FILE} {vectors}"]
+
+
+def read_phases(text):
+    """Columns of the phase file as name -> list, time first."""
+    lines = text.splitlines()
+    if not lines:
+        raise MeasureError("empty phase file")
+    names = lines[0].split()
+    wanted = ["time"] + [f"v({net})" for net in PHASE_NETS]
+    if names != wanted:
+        raise MeasureError(f"phase file columns {names[:3]}... are not the probe's")
+    columns = [[] for _ in names]
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"phase file: unreadable line {line.strip()[:60]!r}")
+        try:
+            for column, word in zip(columns, words):
+                column.append(float(word))
+        except ValueError:
+            raise MeasureError(f"phase file: unreadable line {line.strip()[:60]!r}") from None
+    return dict(zip(["time"] + PHASE_NETS, columns))
+
+
+def count_at_sampling(columns, vdd):
+    """Continuous phase count at the sampling instant, and the spread of the 16 step times.
+
+    The instant is PHIBUF rising through VDD/2 at the end of the count; the steps run from the hold
+    to the ring reset that follows.
+    """
+    times = columns["time"]
+    half = [v - vdd / 2 for v in columns["xcore.phibuf"]]
+    end = (TRACK_NS + COUNT_NS - 5) * 1e-9
+    rises = [t for t in measure.crossings(times, half, True) if t > end]
+    if not rises:
+        raise MeasureError("PHIBUF does not rise at the end of the count")
+    instant = rises[0]
+    resets = [t for t in measure.crossings(times, [v - vdd / 2 for v in columns["xcore.rst"]], True)
+              if t > instant]
+    before = resets[0] if resets else times[-1]
+    pairs = [[odd - even for odd, even in zip(columns[f"xcore.ph{2 * k - 1}"], columns[f"xcore.ph{2 * k}"])]
+             for k in range(1, 9)]
+    steps = measure.ring_steps(times, pairs, TRACK_NS * 1e-9, before)
+    return measure.phase_count(steps, instant), measure.step_spread(steps, instant)
+
+
 # RUNNING
 
 # same compatibility settings as the signoff decks, which the kit's models need
@@ -388,7 +655,34 @@ def run_ngspice(folder, deck_name, text, timeout_s):
     return result.returncode, (folder / log_name).read_text(errors="replace")
 
 
-def run_one(c, folder, step_ps, header, netlist, root, timeout_s, probe=None):
+def settle_start(c, folder, header, netlist, root, corner, elements, timeout_s):
+    """Operating point in hold with every node that floats there at its start value.
+
+    The first pass holds nothing, and the nodes that no device drives are read from it. Holding them
+    can turn a switch on or off, so the search is repeated on the new operating point until it finds
+    no new node with a start value. Returns the node voltages and the floating nodes.
+    """
+    floating = set()
+    state = {node: f"{value:.6f}" for node, value in HOLD_LEVELS.items()}
+    for attempt in range(1, 4):
+        output = folder / f"op{attempt}.txt"
+        if output.exists():
+            output.unlink()
+        run_ngspice(folder, f"op{attempt}.sp",
+                    operating_point_deck(c, header, netlist, root, state, output.name), timeout_s)
+        if not output.exists():
+            raise MeasureError(f"{c.name}: no operating point (see {folder}/op{attempt}.log)")
+        volts = read_operating_point(output.read_text())
+        found = set(floating_nodes(elements, volts, DRIVEN_PORTS))
+        new = [node for node in found - floating if start_value(node, c, corner) is not None]
+        floating |= found
+        if attempt > 1 and not new:
+            return volts, sorted(floating)
+        state = start_state(c, corner, sorted(floating))
+    raise MeasureError(f"{c.name}: floating nodes still changing after three operating points")
+
+
+def run_one(c, folder, step_ps, header, netlist, root, timeout_s, probe=None, elements=None):
     lock = slot(root)
     try:
         folder = Path(folder)
@@ -401,20 +695,26 @@ def run_one(c, folder, step_ps, header, netlist, root, timeout_s, probe=None):
             link.symlink_to(Path(root) / "build" / "rtl" / "elkvco_cosim")
         wall = time.time()
 
-        run_ngspice(folder, "op.sp", operating_point_deck(c, header, netlist, root, os.environ["SIGNOFF_CORNER"]),
-                 timeout_s)
-        if not (folder / "op.txt").exists():
-            raise MeasureError(f"{c.name}: no operating point (see {folder}/op.log)")
-        initial = read_operating_point((folder / "op.txt").read_text())
+        corner = os.environ["SIGNOFF_CORNER"]
+        elements = elements or converter_elements(netlist, root)
+        initial, floating = settle_start(c, folder, header, netlist, root, corner, elements, timeout_s)
 
-        deck = transient_deck(c, c.step_ps or step_ps, header, netlist, root, initial, probe)
+        watch = floating if c.watch_start else ()
+        deck = transient_deck(c, c.step_ps or step_ps, header, netlist, root, initial, probe, watch)
         code, log = run_ngspice(folder, "run.sp", deck, timeout_s)
         if code != 0:
             raise MeasureError(f"{c.name}: ngspice failed (see {folder}/run.log)")
         try:
             values = read_results(log, float(os.environ["SIGNOFF_VDD"]), c.power)
+            if c.watch_start:
+                values["watch"] = read_watch(log)
+                if set(values["watch"]) != set(floating):
+                    raise MeasureError("a floating node was not printed")
         except MeasureError as error:
             raise MeasureError(f"{c.name}: {error} (see {folder}/run.log)") from None
+        values["floating"] = floating
+        values["start"] = {node: initial[node] for node in floating}
+        values["folder"] = folder
         values["seconds"] = time.time() - wall
         values["log"] = log
         return values
@@ -438,11 +738,12 @@ def run_all(conversions, folder, step_ps=None, workers=None, timeout_s=3600, pro
     netlist = os.environ["SIGNOFF_NETLIST"]
     root = str(Path.cwd())
     workers = workers or os.cpu_count()
+    elements = converter_elements(netlist, root)
 
     def job(item):
         index, conversion = item
         return run_one(conversion, Path(folder) / f"{index:03d}_{conversion.name}", step_ps,
-                       header, netlist, root, timeout_s, probe)
+                       header, netlist, root, timeout_s, probe, elements)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(job, enumerate(conversions)))

@@ -150,3 +150,97 @@ def path_offsets(tap_codes, taps, vin_codes):
             raise MeasureError(f"tap codes do not rise around tap {k}")
         offsets.append((_check_code(code, "VIN code") - values[k]) / per_lsb)
     return offsets
+
+
+# CONTINUOUS PHASE COUNT
+# The eight pulsed buffers sense ph[2k-1] against ph[2k], so a step is a zero crossing of one pair's
+# difference. After the launch pair 1 rises first, pairs 2 to 8 follow, then all eight fall in the
+# same order: 16 steps a period.
+PAIRS = 8
+STEPS = 2 * PAIRS
+
+
+def crossings(times, values, rising):
+    """Times at which `values` crosses zero in one direction, linearly interpolated."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if rising and v0 < 0 <= v1 or not rising and v0 >= 0 > v1:
+            found.append(t0 + (t1 - t0) * (0 - v0) / (v1 - v0))
+    return found
+
+
+def _check_trace(times, values, name):
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError(f"{name}: times and values must pair up")
+    for value in list(times) + list(values):
+        _check_code(value, name)
+    if any(t1 <= t0 for t0, t1 in zip(times, times[1:])):
+        raise MeasureError(f"{name}: time does not rise")
+
+
+def ring_steps(times, pairs, after, before):
+    """Step times of the ring between `after` and `before`, checked against the launch order.
+
+    `pairs` holds the eight differences ph[2k-1] - ph[2k], pair 1 first, on the common `times`.
+    """
+    if len(pairs) != PAIRS:
+        raise MeasureError(f"need {PAIRS} phase pairs, got {len(pairs)}")
+    events = []
+    for index, values in enumerate(pairs):
+        _check_trace(times, values, f"pair {index + 1}")
+        for rising in (True, False):
+            events += [(t, index, rising) for t in crossings(times, values, rising) if after < t < before]
+    events.sort()
+    if len(events) < STEPS + 1:
+        raise MeasureError(f"only {len(events)} ring steps between {after:g} and {before:g} s")
+    for number, (t, index, rising) in enumerate(events):
+        expected = (number % PAIRS, number % STEPS < PAIRS)
+        if (index, rising) != expected:
+            edge = "rise" if rising else "fall"
+            raise MeasureError(f"step {number} at {t:.4g} s is pair {index + 1} {edge}, out of the ring's order")
+    return [t for t, _, _ in events]
+
+
+def phase_count(steps, instant):
+    """Steps from the first one to `instant`, with the fraction of the step that holds the instant.
+
+    When the reset cuts off the step after the instant, that step is taken as long as the same step
+    one period before.
+    """
+    if len(steps) < STEPS + 1 or not steps[0] <= instant:
+        raise MeasureError("the instant is outside the ring's steps")
+    number = max(n for n, t in enumerate(steps) if t <= instant)
+    if number + 1 < len(steps):
+        duration = steps[number + 1] - steps[number]
+    elif number >= STEPS:
+        duration = steps[number + 1 - STEPS] - steps[number - STEPS]
+    else:
+        raise MeasureError("the instant is outside the ring's steps")
+    fraction = (instant - steps[number]) / duration
+    if fraction >= 1:
+        raise MeasureError("the ring stopped before the instant")
+    return number + fraction
+
+
+def step_spread(steps, instant):
+    """Spread of the 16 step times of a period before `instant`, in percent of their mean.
+
+    Each of the 16 steps is averaged over the whole periods that end before the instant, leaving out
+    the first period after the launch.
+    """
+    durations = [t1 - t0 for t0, t1 in zip(steps, steps[1:]) if t1 <= instant]
+    periods = len(durations) // STEPS
+    if periods < 2:
+        raise MeasureError("need two whole periods before the instant")
+    mean_steps = [sum(durations[STEPS * p + j] for p in range(1, periods)) / (periods - 1) for j in range(STEPS)]
+    mean = sum(mean_steps) / STEPS
+    return 100 * (max(mean_steps) - min(mean_steps)) / mean
+
+
+def calibrated_midpoint(low, middle, high, segment):
+    """Unrounded 8-bit value of a midpoint between its two tap counts, 8k + 8 (m - R_k) / (R_k+1 - R_k)."""
+    low, high = _check_code(low, "tap count"), _check_code(high, "tap count")
+    middle = _check_code(middle, "midpoint count")
+    if high <= low:
+        raise MeasureError(f"tap counts {low} and {high} do not rise")
+    return LSB_PER_SEGMENT * segment + LSB_PER_SEGMENT * (middle - low) / (high - low)

@@ -3,6 +3,7 @@ import math
 import pytest
 
 from elkvco import measure
+from elkvco.measure import MeasureError
 
 
 def linear_table(start=100, per_segment=20):
@@ -206,3 +207,95 @@ def test_held_offset_in_input_lsb_with_its_sign():
 def test_held_offset_refuses_missing_or_garbled_input(taps, vins, gain):
     with pytest.raises(measure.MeasureError):
         measure.held_offsets(taps, vins, gain, 0.6 / 256)
+
+
+# CONTINUOUS PHASE COUNT
+
+SAMPLE = 5e-12
+LAUNCH = 20e-9
+
+
+def ring_pairs(period, stop=100e-9, delays=None):
+    """Eight pair differences of a ring launched at LAUNCH; delays shift a pair's crossings, in steps."""
+    delays = delays or [0.0] * measure.PAIRS
+    times = [i * SAMPLE for i in range(int(stop / SAMPLE) + 1)]
+    pairs = []
+    for k in range(measure.PAIRS):
+        shift = (k + delays[k]) * math.pi / 8
+        pairs.append([-1.0 if t < LAUNCH else math.sin(2 * math.pi * (t - LAUNCH) / period - shift) for t in times])
+    return times, pairs
+
+
+def test_count_of_an_even_ring_with_its_fraction():
+    times, pairs = ring_pairs(2e-9)
+    steps = measure.ring_steps(times, pairs, 18e-9, 99e-9)
+    assert measure.phase_count(steps, 95.3e-9) == pytest.approx(16 * 75.3 / 2, abs=2e-3)
+
+
+def test_count_follows_the_ring_frequency():
+    times, pairs = ring_pairs(1e-9)
+    steps = measure.ring_steps(times, pairs, 18e-9, 99e-9)
+    assert measure.phase_count(steps, 95.3e-9) == pytest.approx(16 * 75.3, abs=2e-3)
+
+
+def test_step_cut_off_by_the_reset_takes_the_length_of_the_one_before():
+    times, pairs = ring_pairs(2e-9)
+    steps = measure.ring_steps(times, pairs, 18e-9, 95.35e-9)
+    assert steps[-1] < 95.3e-9
+    assert measure.phase_count(steps, 95.3e-9) == pytest.approx(16 * 75.3 / 2, abs=2e-3)
+
+
+def test_spread_of_a_late_pair():
+    times, pairs = ring_pairs(2e-9)
+    even = measure.step_spread(measure.ring_steps(times, pairs, 18e-9, 99e-9), 95.3e-9)
+    assert even == pytest.approx(0, abs=0.1)
+    delays = [0.0, 0.1, 0, 0, 0, 0, 0, 0]
+    times, pairs = ring_pairs(2e-9, delays=delays)
+    late = measure.step_spread(measure.ring_steps(times, pairs, 18e-9, 99e-9), 95.3e-9)
+    assert late == pytest.approx(20, abs=0.2)
+
+
+def test_a_swapped_or_missing_pair_fails():
+    times, pairs = ring_pairs(2e-9)
+    swapped = pairs[:2] + [[-v for v in pairs[2]]] + pairs[3:]
+    with pytest.raises(MeasureError):
+        measure.ring_steps(times, swapped, 18e-9, 99e-9)
+    reordered = [pairs[1], pairs[0]] + pairs[2:]
+    with pytest.raises(MeasureError):
+        measure.ring_steps(times, reordered, 18e-9, 99e-9)
+    with pytest.raises(MeasureError):
+        measure.ring_steps(times, pairs[:7], 18e-9, 99e-9)
+
+
+def test_garbled_phases_fail():
+    times, pairs = ring_pairs(2e-9)
+    pairs[4][9000] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.ring_steps(times, pairs, 18e-9, 99e-9)
+    times, pairs = ring_pairs(2e-9)
+    times[100] = times[99]
+    with pytest.raises(MeasureError):
+        measure.ring_steps(times, pairs, 18e-9, 99e-9)
+    with pytest.raises(MeasureError):
+        measure.ring_steps(times[:-5], pairs, 18e-9, 99e-9)
+
+
+def test_instant_outside_the_steps_fails():
+    times, pairs = ring_pairs(2e-9)
+    steps = measure.ring_steps(times, pairs, 18e-9, 99e-9)
+    with pytest.raises(MeasureError):
+        measure.phase_count(steps, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.phase_count(steps[:10], 95e-9)
+    with pytest.raises(MeasureError):
+        measure.phase_count(steps, 120e-9)
+
+
+def test_calibrated_midpoint_from_continuous_counts():
+    assert measure.calibrated_midpoint(100.0, 110.0, 120.0, 3) == pytest.approx(28.0)
+    assert measure.calibrated_midpoint(100.0, 105.0, 120.0, 3) == pytest.approx(26.0)
+    assert measure.calibrated_midpoint(100.0, 115.0, 120.0, 3) == pytest.approx(30.0)
+    with pytest.raises(MeasureError):
+        measure.calibrated_midpoint(120.0, 110.0, 100.0, 3)
+    with pytest.raises(MeasureError):
+        measure.calibrated_midpoint(100.0, float("nan"), 120.0, 3)

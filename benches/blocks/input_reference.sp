@@ -1,10 +1,13 @@
 reference string tap accuracy and idle current
 
 * SUPPLY AND REFERENCE
+* The reference has the largest source impedance that the IP needs.
 vdd vdd 0 {vdd}
 vss vss 0 0
-vrefp vrefp 0 1.35
-vrefn vrefn 0 0.75
+vrefp vrefp_source 0 1.35
+rrefp vrefp_source vrefp 0.25
+vrefn vrefn_source 0 0.75
+rrefn vrefn_source vrefn 0.25
 
 .subckt driver a y vdd vss
 xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -56,17 +59,26 @@ echo "idle_string_bottom_v = $&idle_string_v"
 tran 100p 300n 0 1n
 
 * TAP ERROR WHILE ON
-* Tap k against vrefn + k * 18.75 mV at 290 ns.
+* Inside the IP, tap k against the divider of the two pins at 290 ns; with the source, against
+* vrefn + k * 18.75 mV.
+meas tran pin_p find v(vrefp) at=290n
+meas tran pin_n find v(vrefn) at=290n
 let worst = 0
 let worst_tap = 0
+let worst_source = 0
+let worst_source_tap = 0
 let k = 1
 while k < 32
-  let ideal = 0.75 + k * 0.01875
   meas tran tap_v find v(xdut.tap$&k) at=290n
-  let error_mv = 1000 * (tap_v - ideal)
+  let error_mv = 1000 * (tap_v - pin_n - k * (pin_p - pin_n) / 32)
   if abs(error_mv) > abs(worst)
     let worst = error_mv
     let worst_tap = k
+  end
+  let source_mv = 1000 * (tap_v - 0.75 - k * 0.01875)
+  if abs(source_mv) > abs(worst_source)
+    let worst_source = source_mv
+    let worst_source_tap = k
   end
   let k = k + 1
 end
@@ -78,6 +90,8 @@ let string_on_ua = -1e6 * on_current
 echo "string_on_ua = $&string_on_ua"
 echo "tap_error_worst_mv = $&worst"
 echo "tap_error_worst_at = $&worst_tap"
+echo "tap_error_source_worst_mv = $&worst_source"
+echo "tap_error_source_worst_at = $&worst_source_tap"
 
 .endc
 .end

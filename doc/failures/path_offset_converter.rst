@@ -63,6 +63,14 @@ floating about 30 mV low by the opened select), which is where to look next.
 
 Fix
 ---
+Two changes were made together. The string's power switch is three times as wide, so its drop
+moves tap 1 by 0.048 mV at tt instead of 0.126 mV (``input_reference`` deck), and the calibration
+bus of a service conversion now starts where the previous conversion leaves it instead of at
+0.16 V (doc/failures/bus_start_state.rst). With 0.25 Ohm on each reference pin the path offset at
+tt is -0.071 LSB at tap 1, -0.035 LSB at tap 16 and 0.000 LSB at tap 31 (``benches/convert.py
+--path`` at tt). The ss and ff corners were not run, and the pending row stays until a whole run
+shows them. What follows is the note as it stood before these changes.
+
 Not fixed, and the figure stays on the pending list (path_offset). The tap's own error needs the
 string's current path traced in the whole converter (the sampler's reference pin shares ``vrefn``
 with the string's foot). The mode-dependent part needs the sampling switch's boost made the same in
