@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed against the specification before any design work (D rows), the first
 transistor cut was reviewed against the revised plan (R rows), and the revision itself once more (V
-rows). C rows are two cases found later in the measurements. Each row gives the failing case, its
+rows). The landed converter with its first drawn ring core was reviewed next (L rows), and the plan
+revised for it once more (N rows). C rows are two cases found later in the measurements, and X rows
+cases found in our own runs. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it. Where a test does not exist yet, the row says
 so.
 
@@ -247,3 +249,100 @@ so.
        drawn core and was not done in this revision.
      - ``ring`` bench with the counter clear following the reset (0 steps out of order at every
        corner in the README's CI run) and the ``alignment`` bench.
+
+   * - L1
+     - The first drawn ring core carried 23.5 fF of wiring on each phase (one row of single-finger
+       devices, each in its own guard ring, 69 um of channel track a phase) and ran 2.3 to 2.8
+       times slower than its schematic. The segments fell to 12, 7 and 12 codes.
+     - fatal
+     - The core is drawn again in two rows of four cells back to back with multi-finger devices
+       sharing diffusion, every main link one place long and shielded phase tracks
+       (doc/ring_core_layout.rst). The budget of 8 fF a phase and 1 fF of coupling is missed
+       (doc/failures/ring_core_wire_budget.rst).
+     - ``ring_core.wiring_fF`` and ``ring_core.area_um2`` of the ring configuration; the wiring of
+       each phase in doc/ring_core_layout.rst; ``segment_codes`` on the extracted core in CI.
+   * - L2
+     - A compact core alone leaves the bottom at ss, -40 C and the top at ss, 125 C near 12 codes.
+     - fatal at a corner
+     - Tail, degeneration and pull-downs sized as one case with the real readout load and 8 fF a
+       phase: tail W 68 um, degeneration L 1 um, input NMOS and NMOS enables twice as wide
+       (doc/failures/ring_hot_top.rst). The top at ss, 125 C stays near 14 codes.
+     - ``segment_codes`` at tt, ss and ff in CI. The convert bench at ss, 125 C is not run in this
+       revision, so that case stays on the pending list.
+   * - L3
+     - The sampler was sized against a stand-in tail, and the benches started the hold node up to
+       40 mV off.
+     - serious
+     - The sampler decks carry the ring core and the fine quantizer on the hold node, and the
+       conversion runner starts the hold node from the transfer measured there at each corner
+       (doc/sampler.rst).
+     - ``input_step`` deck at tt, ss and ff; ``tests/test_bench.py`` for the transfer table.
+   * - L4
+     - The string's 0.29 mA crossed the 1.5 Ohm foot switch and the reference source only while
+       calibrating, so the table carried -0.2 to +0.1 LSB that service did not.
+     - serious
+     - The foot switch is three times as wide (0.020 to 0.026 LSB at tap 1 inside the IP), the
+       plates take VREFN at the pin, and the benches drive both reference pins through 0.25 Ohm,
+       which the README states as the largest source impedance the IP needs.
+     - ``input_reference`` deck at tt, ss and ff; ``convert.path_offset_lsb`` at every corner.
+   * - L5
+     - The counters' clock shifter loaded ph1 and ph2 alone and spread the 16 step times by half.
+     - serious
+     - The counters sense ph1 and ph2 through a stage no larger than a fine quantizer input, and
+       every other phase pair carries an identical dummy (doc/timing.rst).
+     - ``ring.step_spread_pct`` printed at every corner. The mismatch run (``make mc``) is not
+       repeated in this revision.
+   * - L6
+     - The second counter flop, clocked from the first flop's dynamic node, missed every third
+       edge at 1.3 GHz at ff, -40 C.
+     - serious
+     - Every counter stage after the first is clocked from a restored output (doc/timing.rst).
+     - ``readout_count`` deck at ff, -40 C; ``alignment_cold`` in CI on the drawn core.
+   * - L7
+     - The step rule on whole raw codes allowed only 10 to 20 ps on a full-speed ring, which no CI
+       could hold.
+     - serious
+     - The step is judged on the continuous phase count at the sampling instant: calibrated
+       midpoint within 0.1 LSB, segment length within 2% and step spread within 2 points of a
+       5 ps run (doc/simulation.rst).
+     - ``make convergence``; tests of the phase count in ``tests/test_measure.py``. Only the top
+       segment at tt was run in this revision (40 ps stands there).
+   * - L8
+     - ``make typ`` stopped at the first missed row, so the step bench never ran.
+     - serious
+     - Every make target runs all its benches and fails at the end, naming the runs that failed.
+     - Checked with a stand-in for the sign-off command that fails chosen runs. A fresh clone's
+       ``make typ`` was not run in this revision.
+   * - L9
+     - The calibration bus started every service conversion at 0.16 V, 1.2 V under the input.
+     - serious
+     - The bus starts where the previous conversion of the same input leaves it (the input less the
+       select's turn-off step), and the floating nodes are found from the netlist and an operating
+       point with nothing held, not from a list.
+     - ``tests/test_bench.py`` with the made-up netlist in tests/cases; a run of two conversions
+       in a row at tt (doc/failures/bus_start_state.rst).
+   * - N1
+     - A tolerance under one raw code cannot be judged on whole codes.
+     - serious
+     - As L7.
+     - As L7.
+   * - N2
+     - Equal loads built from the clock shifter's input would cost more than the power limit.
+     - serious
+     - As L5. The ring was sized with two fine quantizer loads on every phase, 8 fF of wiring, the
+       real attenuation and a 77 ns window.
+     - ``ring.step_spread_pct``; ``power`` at tt in CI.
+   * - N3
+     - At ss, 125 C the ring's pull-downs set the top of the range, and a wider tail alone leaves
+       ``vt`` near 0.2 V.
+     - serious
+     - Pull-downs and their enables twice as wide with the tail (doc/failures/ring_hot_top.rst).
+       A tail three times as wide lowered the slope at the top. The fastest ring (ff, -40 C, top)
+       ran at 1.11 GHz in the sizing runs.
+     - ``alignment_cold`` in CI; the convert bench at ss, 125 C is not run in this revision.
+   * - N4
+     - No feed inside the IP removes the drop across the reference source.
+     - serious
+     - The README states 0.25 Ohm as the largest reference source impedance, and the benches use
+       it.
+     - ``input_reference`` deck (with and without the source); ``convert.path_offset_lsb``.

@@ -30,9 +30,9 @@ xb4 cal_src cal vdd 0 logic_buffer
 * CLOCK DRIVER AND ITS LOADS
 xclk phis_req count_enable count_clear cal trk_vin trk_cal bp rst rstb phibuf cnt_en cnt_clr
 + vdd 0 clock_driver
-cl_rst rst 0 150f
-cl_rstb rstb 0 150f
-cl_phibuf phibuf 0 60f
+cl_rst rst 0 15f
+cl_rstb rstb 0 15f
+cl_phibuf phibuf 0 15f
 cl_cnt_en cnt_en 0 20f
 cl_cnt_clr cnt_clr 0 40f
 cw_trkv trk_vin 0 10f
@@ -50,11 +50,12 @@ xstring vrefp vrefn cal_bus cal
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 reference_string
 
-* RING TAIL AS THE LOAD
-xtail tail_drain hold tail_source 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4
-+ ad=5.8 as=8.7 pd=41.16 ps=61.74
-vtail_drain tail_drain 0 0.6
-vtail_source tail_source 0 0.1
+* RING CORE ON THE HOLD NODE
+* The tail gate's charge depends on the tail's own operating point, so the ring itself, with the
+* fine quantizer on its phases, loads the hold node.
+xring hold rst rstb ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 vdd 0 ring_core
+xfq ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 phibuf
++ fq0 fq1 fq2 fq3 fq4 fq5 fq6 fq7 vdd 0 fine_quantizer
 
 * INPUT
 * Steps land at the start of a track (300 ns up, 600 ns down) to test settling, and once in the

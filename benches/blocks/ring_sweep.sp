@@ -12,23 +12,13 @@ xinv2 rstb rst vdd 0 bench_inverter
 
 x1 vg rst rstb ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 vddr 0 ring_core
 
-* READER LOAD ESTIMATE
-cl1 ph1 0 3f
-cl2 ph2 0 3f
-cl3 ph3 0 3f
-cl4 ph4 0 3f
-cl5 ph5 0 3f
-cl6 ph6 0 3f
-cl7 ph7 0 3f
-cl8 ph8 0 3f
-cl9 ph9 0 3f
-cl10 ph10 0 3f
-cl11 ph11 0 3f
-cl12 ph12 0 3f
-cl13 ph13 0 3f
-cl14 ph14 0 3f
-cl15 ph15 0 3f
-cl16 ph16 0 3f
+* READOUT
+* the counter clear follows the reset, as in service
+vphibuf phibuf 0 0
+xfq ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 phibuf
++ fq0 fq1 fq2 fq3 fq4 fq5 fq6 fq7 vdd 0 fine_quantizer
+xcnt ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16
++ vdd rst ca0 ca1 ca2 ca3 ca4 ca5 ca6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 vdd 0 ripple_counter
 
 .subckt bench_inverter a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -44,9 +34,9 @@ foreach vgate 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10
 
 * the slowest point needs a longer run to hold three periods at ss
   if $vgate = 0.60
-    tran 5p 90n 0 5p
+    tran 10p 90n 0 10p
   else
-    tran 5p 50n 0 5p
+    tran 10p 50n 0 10p
   end
 
 * frequency from every whole period between the second rising crossing and the last

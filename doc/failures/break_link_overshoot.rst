@@ -53,3 +53,36 @@ The clamps were taken out again, and the delay cell is as before. The overshoot 
 pending list (terminal_pairs). A mend that keeps the start needs the feed-forward enables across
 the break (``fk`` of cells 1 and 2) released a little after the main enable, so that a clamped
 stack node no longer decides the race.
+
+Second attempt with the ring sized for the compact core
+-------------------------------------------------------
+The ring was sized again for the compact core (doc/failures/ring_hot_top.rst), with input NMOS and
+NMOS enables twice as wide. With that sizing and nothing else changed, a parametrised copy of the
+schematic core launched at ph3 at ss with the gate at 0.86 and 1.07 V (3 steps out of order in
+each), so cell 2's feed-forward race now failed without any clamp.
+
+The feed-forward enables of cell 2 were then driven from a copy of the reset delayed by two
+inverters inside the ring core (``rst_d`` from ``rstb``, ``rstb_d`` from ``rst_d``), so its
+feed-forward inverters start after its main inverters. Launch runs of 30 ns at the gate voltages
+0.65, 0.86 and 1.07 V, with both fine quantizer loads and 8 fF on every phase:
+
+=========================================  ==========  ==========  ==========
+Core                                       tt          ss          ff
+=========================================  ==========  ==========  ==========
+new sizing alone                           not run     3 and 3     not run
+clamps (0.42/2 um to ``vt``) alone         not run     3 and 3     not run
+clamps and the delayed enables             0, 0, 3     0, 0, 5     0, 0, 0
+delayed enables alone                      0, 0, 0     0, 0, 0     0, 0, 0
+=========================================  ==========  ==========  ==========
+
+The entries are steps out of order at each gate voltage (at ss only 0.86 and 1.07 V were run for
+the first two rows). With the clamps, the stack node of cell 2's feed-forward NMOS starts at
+``vt``, so that inverter acts the moment its enable rises and the delay no longer holds it back.
+
+The delayed enables without clamps settled the launch on the parametrised schematic copy, but not
+on the drawn core (Resized drawn ring core launching cell 3 before cell 2), so neither change is in
+the landed core. The stack nodes of the delayed form still reached 2.53 V at ff on the gate at
+0.65 V (``x2.ef_n``), 2.29 to 2.34 V at 1.07 V. With the clamps the peak was 1.94 V at ff and
+0.65 V, just under the 1.95 V bound, because ``vt`` itself sits near 1.0 V there and the enable
+edge adds about 0.9 V. A clamp to ``vt`` therefore cannot give margin at the bottom of the range
+at ff even when the launch is settled. The overshoot stays on the pending list.

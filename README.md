@@ -34,12 +34,21 @@ input with no memory of the sample before. The converter calibrates itself at st
 - The ring core has LVT pull-downs, a wide and short LVT tail with light res_high_po degeneration,
   and a switched diode-connected PMOS that holds the reset tail level within tens of mV of the
   running one (doc/ring_core.rst).
+- The counters sense ph1 and ph2 through a stage with 1 um inputs, the size of a fine quantizer
+  input, and every other phase pair carries an identical dummy of it, so all 16 phases see the
+  same readout load. Every counter stage after the first is a static toggle flop clocked from the
+  restored output of the stage before (doc/timing.rst).
 - The counters are gated off by a transistor-level replica of the fine quantizer's latch on the
   same PHIBUF net, whose decision pulls the gate down through a 2 um LVT device and which the
   capture sets again while the ring is in reset (doc/timing.rst).
-- The ring core is drawn by a Magic script (`layout/ring_core.tcl`, `make core`): eight identical
-  cells in one row, placed in the folded order 1, 8, 2, 7, 3, 6, 4, 5 so that every link has the
-  same length, with dummies at both ends (doc/ring_core_layout.rst). The converter's benches
+- The reference pins must each be driven from at most 0.25 Ohm. The string draws about 0.3 mA from
+  them only while calibrating, and the benches drive both pins through 0.25 Ohm. Inside the IP the
+  string's power switch (10,800 um) moves no tap by more than 0.026 LSB, and the sampler's plates
+  take VREFN at the pin (doc/sampler.rst).
+- The ring core is drawn by a Magic script (`layout/ring_core.tcl`, `make core`) that paints
+  multi-finger devices sharing diffusion: two rows of four cells back to back (1 to 4 above, 8 to
+  5 below), so every main link is one place long, with shielded phase tracks, identical exits and
+  dummies at the row ends (doc/ring_core_layout.rst). The converter's benches
   simulate it from its capacitance-only extraction.
 
 Loop break. The specification names transmission gates for breaking the loop in reset. The ring
@@ -120,6 +129,9 @@ CI does: a clean build, the tests, and `signoff run` on every configuration in `
 | `make core` | the ring core's layout, from `layout/ring_core.tcl` into `build/layout/` |
 | `make crossed` | the block testbenches at the crossed corners (doc/crossed_corners.rst) |
 | `make model` | not built yet; it fails with a pointer to `signoff/pending` |
+
+A target that runs several benches runs every one of them, even after one misses a row, and fails
+at the end with the list of runs that did not pass.
 
 ## Simulation time
 
