@@ -710,6 +710,24 @@ proc level_y {level} {
     return [expr {$channel_bottom + $level * $track_pitch}]
 }
 
+# Metal2 in both rows and the metal4 link of one phase, a um of link counted as weight_link um
+proc phase_length {bare phase} {
+    global link_x level_of weight_link
+    set length 0
+    foreach row {a b} {
+        if {[dict exists $bare $phase $row]} {
+            lassign [dict get $bare $phase $row] x1 x2
+            set length [expr {$length + $x2 - $x1}]
+        }
+    }
+    if {[dict exists $link_x $phase]} {
+        set ya [level_y [dict get $level_of $phase a]]
+        set yb [level_y [dict get $level_of $phase b]]
+        set length [expr {$length + $weight_link * ($ya + $yb)}]
+    }
+    return $length
+}
+
 # Lengths: metal2 in both rows and the metal4 link, padded to within length_slack of the
 # longest. The padding goes where the level is free, at both ends or at one.
 proc padded {bare} {
@@ -718,19 +736,7 @@ proc padded {bare} {
     set low [expr {$x0 - $dummy_width + 0.3}]
     set high [expr {$x0 + 4 * $pitch + $dummy_width - 0.3}]
     foreach phase [dict keys $bare] {
-        set length 0
-        foreach row {a b} {
-            if {[dict exists $bare $phase $row]} {
-                lassign [dict get $bare $phase $row] x1 x2
-                set length [expr {$length + $x2 - $x1}]
-            }
-        }
-        if {[dict exists $link_x $phase]} {
-            set ya [level_y [dict get $level_of $phase a]]
-            set yb [level_y [dict get $level_of $phase b]]
-            set length [expr {$length + $weight_link * ($ya + $yb)}]
-        }
-        dict set length_of $phase $length
+        dict set length_of $phase [phase_length $bare $phase]
     }
     set longest [tcl::mathfunc::max {*}[dict values $length_of]]
     set order {}
@@ -807,17 +813,7 @@ proc longest_length {bare} {
     global link_x level_of weight_link
     set longest 0
     foreach phase [dict keys $bare] {
-        set length 0
-        foreach row {a b} {
-            if {[dict exists $bare $phase $row]} {
-                lassign [dict get $bare $phase $row] x1 x2
-                set length [expr {$length + $x2 - $x1}]
-            }
-        }
-        if {[dict exists $link_x $phase]} {
-            set length [expr {$length + $weight_link * ([level_y [dict get $level_of $phase a]] + [level_y [dict get $level_of $phase b]])}]
-        }
-        set longest [expr {max($longest, $length)}]
+        set longest [expr {max($longest, [phase_length $bare $phase])}]
     }
     return $longest
 }
