@@ -9,7 +9,7 @@ from pathlib import Path
 
 from elkvco import measure
 from elkvco.measure import MeasureError
-from elkvco.terminals import GROUND, KIT_DEVICE, read_subckts
+from elkvco.terminals import GROUND, KIT_DEVICE, _instance, read_subckts
 
 VREFP = 1.35
 VREFN = 0.75
@@ -422,14 +422,7 @@ def flatten(subckts, cell, nodes, prefix):
         name = f"{prefix}.{words[0]}"
         letter = words[0][0]
         if letter == "x":
-            plain = []
-            for word in words[1:]:
-                if "=" in word:
-                    break
-                plain.append(word)
-            if len(plain) < 2:
-                raise MeasureError(f"instance {name} has no nodes")
-            terminals, model = plain[:-1], plain[-1]
+            terminals, model = _instance(words)
             if model in subckts:
                 found += flatten(subckts, model, [net(n) for n in terminals], name)
                 continue
