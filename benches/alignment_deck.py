@@ -70,7 +70,7 @@ def blocks():
 xclk phis_req count_enable count_clear cal trk_vin trk_cal bp rst rstb phibuf cnt_en cnt_clr vdd 0 clock_driver
 xring vg rst rstb {' '.join(phases())} vdd 0 ring_core
 xfq {wrap(phases() + ['phibuf'] + bus('fq', LATCHES) + ['vdd', '0'])} fine_quantizer
-xcnt {wrap(phases() + ['cnt_en', 'cnt_clr'] + bus('ca', 7) + bus('cb', 7) + ['vdd', '0'])} ripple_counter
+xcnt {wrap(['ph1', 'ph2', 'cnt_en', 'cnt_clr'] + bus('ca', 7) + bus('cb', 7) + ['vdd', '0'])} ripple_counter
 vcal cal 0 0
 
 * SAMPLER LOAD ESTIMATES

@@ -113,10 +113,9 @@ range the skew is 0.14 steps at tt, 0.06 to 0.07 at ss and 0.19 to 0.20 at ff, a
 steps after the latches decide at every corner, within the one step aimed at.
 
 At the bottom of the range at ff the cells of the CI run read count_a one period low (see
-``doc/failures/count_runt_ff.rst``). The counters' sense stage follows ph1 against ph2 without
-hysteresis, and ripple_counter pulls ph1 down during the clear. With the earlier shifters this
-left ph1 0.85 V or more under ph2 at the release in the ``readout_release`` deck, which has not
-been run on the present cells.
+``doc/failures/count_runt_ff.rst``). The clock shifters now follow ph1 against ph2 without
+hysteresis while the gate is open, and ripple_counter pulls ph1 down during the clear, so ph1 is
+0.85 V or more under ph2 at the release in the ``readout_release`` deck.
 
 Alignment bench
 ---------------
@@ -136,141 +135,75 @@ shared machine with two runs at a time it took 11 to 18 minutes.
 Counters
 --------
 
-ripple_counter takes all 16 phases. It holds eight phase_sense stages, one clock shifter and two
-7-bit ripple counters of static toggle flops.
+ripple_counter keeps its ports. It holds two clock shifters and two 7-bit ripple counters of TSPC
+toggle flops.
 
-- phase_sense is a pair of 1 um nfet_01v8 inputs, the size of a fine quantizer input, with a
-  diode-connected PMOS on each drain and a 0.42/1.5 um tail. It reads an odd phase against the
-  even phase of its own cell, so a low phase level of 0.3 to 1.0 V (design review D3) is not
-  mistaken for a high one.
-- The stage on ph1 and ph2 clocks the counters. Each of the other seven pairs carries an identical
-  stage whose outputs go nowhere, so every phase carries the same readout load: one pulsed_buffer
-  input, one phase_sense input and 4 fF of wire estimate (2 fF in fine_quantizer and 2 fF in
-  ripple_counter).
-- Each stage has a 0.42 um NMOS from its odd input to VSS. On ph1 it is driven by the clear and
-  pulls ph1 down while the ring is in reset (see ``doc/failures/count_runt_ff.rst``). On the other
-  pairs it is held off and only matches the load.
-- The eight tails are switched by a buffered copy of the enable, so the stages draw no current
-  while the gate is closed.
-- The clock shifter copies the two diode currents, at twice their size, into two output nodes.
-  ``out_a`` is pulled down while ph1 is above ph2 and up while ph2 is above, ``out_b`` the other
-  way, and an inverter on each makes ``clk_a`` and ``clk_b``. The two paths are alike, so the
-  counters see their edges with the same delay.
-- The gate acts on the output nodes. A PMOS on each, gated by the enable, holds both clocks low
-  once the enable falls. A clock pulse under way at that moment is cut short. Its rising edge was
-  already counted or is a runt on the counter next to its edge, which the decode never reads.
-- The toggle flop is a static master-slave flop with transmission gates and a local clock
-  inverter. Its ``carry`` output, a static inverter, clocks the next stage and feeds its own
-  master, and ``q`` drives the logic. The clear forces the slave to zero and the master to match
-  through two NAND gates. No node floats, so every stage after the first is clocked from a
-  restored output (see ``doc/failures/counter_full_speed.rst``).
-
-Because the gate acts after the clock delay, the counters stop counting edges that cross less
-than that delay before the gate closes. The decode reads each counter at least four phase steps
-from its own edge, and the gate closes about half a step after the latches decide, so the delay
-must stay under about 4.5 steps, less the spread of the latch decisions. The ``readout_count``
-deck prints it as ``clock_delay_top_ps``.
+- The clock shifter is a differential pair with a mirror load that reads ph1 against ph2, so a low
+  phase level of 0.3 to 1.0 V (design review D3) is not mistaken for a high one. Its tail is
+  switched by the enable. Once the enable has fallen, a second tail path through M6 (gated by the
+  shifter's own clock) and M11 (gated by the enable's complement) keeps the tail on until a
+  started clock pulse ends, so a closing enable never cuts it short. While the enable is high
+  that path is off, because with both phases near VDD its extra current gave the shifter 0.18 V
+  of hysteresis (see ``doc/failures/count_runt_ff.rst``). Two series PMOS hold the sense node at
+  VDD once the enable is low and the clock has fallen (see ``doc/failures/shifter_reenabled.rst``).
+- One inverter makes the enable's complement for both shifters.
+- An NMOS pulls ph1 to VSS while the clear is high. The ring resets the odd phases only to its tail
+  node, which settles slowly at the bottom of the range, and without the pull-down ph1 could still
+  be within 0.1 V of ph2 at the release. Once the clear falls, ph1 can rise again only to about
+  VDD minus a threshold through the ring's own reset device, so it is well under ph2 at the
+  release. The clear is high only while the ring is in reset.
+- The toggle flop is the nine-transistor TSPC flip-flop with its data input taken from its own
+  inverting output, an NMOS that clears the precharged node, two weak keepers on that node (see
+  ``doc/failures/toggle_flop_keepers.rst``) and an inverter that drives the logic. Each flop clocks
+  the next from its inverting output.
 
 Device counts (MOSFETs):
 
-=====================================  =========  ==========  =====
-Block                                  first cut  TSPC cells  now
-=====================================  =========  ==========  =====
-phase_sense                            -          -           6
-clock shifter                          15         11          14
-flip-flop                              19         14          24
-ripple_counter                         296        221         404
-clock_driver                           126        144         144
-=====================================  =========  ==========  =====
-
-ripple_counter now holds eight sense stages, one clock shifter, 14 flops and six transistors of
-enable and clear buffers. Its 404 transistors add about 180 to the converter, which the CPU time
-of a conversion will show.
+=====================================  =========  =====
+Block                                  first cut  now
+=====================================  =========  =====
+clock shifter                          15         11
+flip-flop                              19         14
+ripple_counter (2 shifters, 14 flops)  296        221
+clock_driver                           126        144
+=====================================  =========  =====
 
 clock_driver's count includes the 23 transistors of the replica and its gate latch, the 27 that
 the starved delay stages add and 8 node capacitors. The first cut's also had a metal capacitor as
 the PHIBUF load copy.
 
-Measured by the ``readout_count`` deck, which counts ideal phases through 300 Ohm over an 80 ns
-window with the enable opened under the clear, at 0.05, 0.2 and 1.0 GHz and at 1.2 times the
-fastest ring of the corner (1.8 GHz at ff, 1.44 GHz at tt, 0.96 GHz at ss), with 60 ps edges.
-The 7-bit counts are compared modulo 128, since the fastest rate at ff passes 127 periods. The
-dummy pairs share one 300 Ohm source.
+Measured by the ``readout_count`` deck, which counts ideal-edged phases through 300 Ohm over an
+80 ns window at 0.2, 1.0 and 1.3 GHz, with the enable opened under the clear. These figures are
+from the shifter before M11 and the ph1 pull-down were added, and the deck has not been run again
+since:
 
-Run of 20 December, ``signoff sim benches/blocks/readout.toml readout_count --corner ff --at
-temp=-40`` (1.89 V):
+=====================================  =======  =======  =======
+Figure                                 tt       ss       ff
+=====================================  =======  =======  =======
+count_errors                           0        4        0
+count_invalid                          0        0        0
+current at 0.2 GHz (uA)                100.5    80.7     167.6
+current at 1.0 GHz (uA)                237.0    203.8    301.3
+current at 1.3 GHz (uA)                284.6    242.1    348.4
+terminal_max_v (V)                     2.110    2.028    2.168
+=====================================  =======  =======  =======
 
-=====================================  ===============
-Figure                                 ff, -40 C
-=====================================  ===============
-count_errors, all four rates           0
-count_invalid                          0
-current at 0.2 GHz (uA)                397.0
-current at 1.0 GHz (uA)                523.8
-current at 1.8 GHz (uA)                640.6
-clock_delay_top_ps (1.8 GHz)           148.4
-terminal_max_v (V)                     2.057
-=====================================  ===============
+At ss the lean counters are right at 0.2 and 1.0 GHz but read 101 and 99 instead of 105 and 104 at
+1.3 GHz, where the phases' low level is 0.3 V. The ring at ss runs at 0.74 GHz at the top of the
+range (``alignment`` bench), so this case lies beyond the ring, but the deck judges it and it is not
+met (see ``doc/failures/counter_speed_ss.rst``). The first cut, in the same deck at ff, counted
+without error at 176.0, 390.6 and 464.9 uA.
+terminal_max_v is the largest excursion of any internal node of both shifters and of the first,
+second and last flop of each bank beyond a rail, which bounds every terminal pair from above. The
+counters do not meet the 1.95 V terminal limit at ff, and neither did the first cut (see
+``doc/failures/counter_overshoot.rst``).
 
-The clock delay is 155 to 158 ps at the lower rates. The current at 0.2 GHz is mostly the eight
-sense tails and the sink mirror of the clock shifter, against 167.6 uA for the whole of the first
-cut's counter at ff and 27 C. The clock delay is 3.6 phase steps of a 1.5 GHz ring, which leaves
-less than one step of the 4.5 that the decode allows. The ``alignment_cold`` row will test it once
-the compact core reaches that speed. A 0.42/1 um tail drew 472 uA at 0.2 GHz in an earlier
-version of the deck, against 397 uA here, and gave a shorter delay in the scratch deck of
-``doc/failures/counter_sense_stage.rst``.
-
-At ss with the die at -40 C (1.71 V, phase low level 0.3 V), run of 20 December, ``signoff sim
-benches/blocks/readout.toml readout_count --corner ss --at temp=-40``, count_errors and
-count_invalid are 0 at 0.05, 0.2, 1.0 and 0.96 GHz. The current is 207.6 uA at 0.2 GHz and 314.4
-uA at 1.0 GHz, terminal_max_v is 1.865 V, and clock_delay_top_ps is 288.3, which is 3.7 steps of a
-0.8 GHz ring. The slowest ring at ss and -40 C (the bottom of the range) is covered only by the
-0.05 GHz rate, whose edges are as fast as the others'. The tt column has not been run.
-
-The terminal pairs of the counter are in ``doc/failures/counter_overshoot.rst``.
-
-The alignment bench on these cells, run of 20 December, ``signoff sim signoff/elkvco.toml
-alignment --corner ff`` with ``ALIGNMENT_WORKERS=1``, on the drawn core in the tree at the time:
-
-======  ===========  ==============  ==============================  =============
-End     period (ns)  decode_errors   second conversions              skew (steps)
-======  ===========  ==============  ==============================  =============
-bottom  3.1150       0               399, 403, 407, 411, 415         0.09 to 0.10
-top     1.2245       0               1019, 1023, 1027, 1031, 1035    0.25
-======  ===========  ==============  ==============================  =============
-
-The same run covered the ``alignment_cold`` row (ff with the die at -40 C): decode_errors 0 at both
-ends, periods 6.3943 and 1.3284 ns, second conversions 195 to 211 and 944 to 960 in steps of four,
-and a skew of 0.05 and 0.23 steps. Note that this drawn core runs far below the 1.5 GHz that the
-clock delay was judged against above, so these runs do not test the delay at full speed.
-
-The ``readout_stop`` and ``readout_release`` decks take the new port list but were not run on these
-cells, and neither were the ``readout_buffer``, ``readout_quantizer`` and ``timing_cosim`` decks.
-
-Phase loads
------------
-
-The ring bench (``benches/ring.sp`` with ``benches/ring_post.py``) loads the drawn core with the
-fine quantizer and ripple_counter and prints the spread of the 16 step times after the first
-period, as (longest - shortest) / mean, at the bottom, middle and top of the range.
-
-Runs of 20 December, ``signoff sim signoff/elkvco.toml ring --corner`` tt, ss and ff, on the drawn
-core in the tree at the time. The core was being redrawn between the runs, and its extraction
-carried a mean of 9.55 fF of wiring on each phase in the tt and ff runs and 9.36 fF in the ss run.
-
-======  ======  ======  ======  ===================  ===========
-Corner  bottom  middle  top     step_spread_pct      mode_errors
-======  ======  ======  ======  ===================  ===========
-tt      2.135   1.930   1.845   2.135                0
-ss      6.363   2.624   2.257   6.363                0
-ff      1.879   1.848   1.848   1.879                0
-======  ======  ======  ======  ===================  ===========
-
-Figures are spreads in percent. At the ss bottom the ring makes only 70 steps in the window, so the
-mean step times rest on about three periods.
-
-With the two 2 um shifters on ph1 and ph2 alone the spread was 50 to 54% on the schematic core
-(design review L5).
+The ``readout_stop`` deck, which closes the gate next to a ph1 or a ph2 rise and bisects the last
+counted edge, fails at ff. The counter next to its edge reads 23 (before M11) and 7 (with M11)
+where 2 to 5 are allowed, so the stop aperture it prints is not meaningful (see
+``doc/failures/stop_runt_count.rst``). The decode never reads that counter, and the far one reads
+right. The ``readout_buffer``, ``readout_quantizer`` and ``timing_cosim`` decks were not run again
+on these cells.
 
 Counter start
 -------------

@@ -18,8 +18,7 @@ xref vrefp vrefn cal_bus cal
 * RING AND READOUT
 xring hold rst rstb ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 vdd vss ring_core
 xfq ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 phibuf fq0 fq1 fq2 fq3 fq4 fq5 fq6 fq7 vdd vss fine_quantizer
-xcnt ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16
-+ cnt_en cnt_clr ca0 ca1 ca2 ca3 ca4 ca5 ca6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 vdd vss ripple_counter
+xcnt ph1 ph2 cnt_en cnt_clr ca0 ca1 ca2 ca3 ca4 ca5 ca6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 vdd vss ripple_counter
 
 * WIRE ESTIMATES
 * hold node and calibration bus cross the input path; clocks run the length of the core

@@ -9,10 +9,9 @@ ripple counter counts over a window, with the enable opened during clear
 .param open=2n
 .param release=12n
 .param launch=13.5n
-* The stop falls three eighths of a period after a ph1 edge. The counters' clocks follow the
-* phases by about a quarter period at the top rate, so this keeps both clear of the stop.
+* The stop falls a quarter period after a ph1 edge, far from both counters' edges
 .param laps={floor(80n * freq)}
-.param stop={launch + laps * period + 3 * period / 8}
+.param stop={launch + laps * period + period / 4}
 .param reclear={stop + 16n}
 
 * SUPPLIES
@@ -26,9 +25,6 @@ Vodd odd_source 0 PULSE({vtail} {vdd} {launch - edge / 2} {edge} {edge} {period 
 Veven even_source 0 PULSE({vdd} {vtail} {launch - edge / 2} {edge} {edge} {period / 2 - edge} {period} {laps + 1 + floor(2n * freq)})
 Rodd odd_source ph1 300
 Reven even_source ph2 300
-* The other pairs only load the dummy sense stages
-Rodd_rest odd_source odd_rest 300
-Reven_rest even_source even_rest 300
 
 * CONTROL DRIVERS
 Ven_n en_n 0 PWL(0 {vdd} {open} {vdd} {open + 150p} 0 {stop - 75p} 0 {stop + 75p} {vdd})
@@ -38,9 +34,7 @@ XMen en en_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145
 XMcp clr clr_n vdrive vdrive sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcn clr clr_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-Xdut ph1 ph2 odd_rest even_rest odd_rest even_rest odd_rest even_rest odd_rest even_rest odd_rest even_rest
-+ odd_rest even_rest odd_rest even_rest en clr ca0 ca1 ca2 ca3 ca4 ca5 ca6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 vdd vss
-+ ripple_counter
+Xdut ph1 ph2 en clr ca0 ca1 ca2 ca3 ca4 ca5 ca6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 vdd vss ripple_counter
 
 * LOGIC INPUT LOADS
 Cca0 ca0 0 5f
@@ -61,19 +55,13 @@ Ccb6 cb6 0 5f
 .control
 set num_threads=1
 save v(en) v(clr) v(vdd) v(ph1) v(ph2) i(vdd)
-+ xdut.sense_en xdut.clr_n xdut.en_n xdut.mirror_p xdut.mirror_n xdut.x1.common xdut.x9.out_a
-+ xdut.x9.out_b xdut.x9.sink_a xdut.x9.sink_b xdut.clk_a xdut.clk_b xdut.x10.clk_n xdut.x10.master
-+ xdut.x10.master_n xdut.x10.master_stack xdut.x10.master_hold xdut.x10.slave xdut.x10.slave_hold
-+ xdut.x10.slave_stack xdut.ca0_carry ca0 xdut.x11.clk_n xdut.x11.master xdut.x11.master_n
-+ xdut.x11.master_stack xdut.x11.master_hold xdut.x11.slave xdut.x11.slave_hold xdut.x11.slave_stack
-+ xdut.ca1_carry ca1 xdut.x16.clk_n xdut.x16.master xdut.x16.master_n xdut.x16.master_stack
-+ xdut.x16.master_hold xdut.x16.slave xdut.x16.slave_hold xdut.x16.slave_stack xdut.ca6_carry ca6
-+ xdut.x17.clk_n xdut.x17.master xdut.x17.master_n xdut.x17.master_stack xdut.x17.master_hold
-+ xdut.x17.slave xdut.x17.slave_hold xdut.x17.slave_stack xdut.cb0_carry cb0 xdut.x18.clk_n
-+ xdut.x18.master xdut.x18.master_n xdut.x18.master_stack xdut.x18.master_hold xdut.x18.slave
-+ xdut.x18.slave_hold xdut.x18.slave_stack xdut.cb1_carry cb1 xdut.x23.clk_n xdut.x23.master
-+ xdut.x23.master_n xdut.x23.master_stack xdut.x23.master_hold xdut.x23.slave xdut.x23.slave_hold
-+ xdut.x23.slave_stack xdut.cb6_carry cb6
++ xdut.clk_a xdut.clk_b xdut.x1.sense xdut.x1.common xdut.x1.mirror xdut.x1.keep_stack xdut.x2.sense
++ xdut.x2.common xdut.x2.mirror xdut.x2.keep_stack xdut.x3.x xdut.x3.y xdut.x3.input_stack
++ xdut.x3.y_stack xdut.x3.out_stack xdut.ca0_b ca0 xdut.x4.x xdut.x4.y xdut.x4.input_stack
++ xdut.x4.y_stack xdut.x4.out_stack xdut.ca1_b ca1 xdut.x9.x xdut.x9.y xdut.x9.input_stack
++ xdut.x9.y_stack xdut.x9.out_stack xdut.ca6_b ca6 xdut.x10.x xdut.x10.y xdut.x10.input_stack
++ xdut.x10.y_stack xdut.x10.out_stack xdut.cb0_b cb0 xdut.x11.x xdut.x11.y xdut.x11.input_stack
++ xdut.x11.y_stack xdut.x11.out_stack xdut.cb1_b cb1
 + v(ca0) v(ca1) v(ca2) v(ca3) v(ca4) v(ca5) v(ca6) v(cb0) v(cb1) v(cb2) v(cb3) v(cb4) v(cb5) v(cb6)
 let errors = 0
 let invalid = 0
@@ -86,24 +74,15 @@ let top = 0
 let terminal = 0
 let highest = 0
 let lowest = 0
-* The last rate is 1.2 times the fastest ring of the corner (ff 1.5 GHz, tt 1.2 GHz, ss 0.8 GHz)
-let fastest = 0
-foreach rate 0.05g 0.2g 1g top
-  if $rate eq top
-    alterparam freq = $&fastest
-  else
-    alterparam freq = $rate
-  end
+foreach rate 0.2g 1g 1.3g
+  alterparam freq = $rate
   reset
-  tran 2p 122n 0 2p
+  tran 2p 118n 0 2p
   meas tran supply FIND v(vdd) AT=1n
-  let fastest = 1.2 * (supply gt 1.85 ? 1.5e9 : (supply lt 1.75 ? 0.8e9 : 1.2e9))
   meas tran tlaunch WHEN v(ph1)=v(ph2) CROSS=1
   meas tran tstop WHEN v(en)=0.5*supply FALL=1
   meas tran tclear WHEN v(clr)=0.5*supply RISE=1
-  let pdiff = v(ph1) - v(ph2)
-  meas tran tperiod TRIG pdiff VAL=0 RISE=2 TARG pdiff VAL=0 RISE=3
-  let laps = floor((tstop - tlaunch) / tperiod)
+  let laps = floor((tstop - tlaunch) * $rate)
 
   * COUNTS BEFORE THE LAUNCH, TWICE AFTER THE STOP, AND AFTER CLEAR
   foreach moment 0 1 2 3
@@ -222,16 +201,15 @@ foreach rate 0.05g 0.2g 1g top
     if ($moment eq 0) or ($moment eq 3)
       let errors = errors + (value_a ne 0) + (value_b ne 0)
     else
-      * the 7-bit counters wrap above 127, which the fastest rate reaches
-      let errors = errors + (value_a ne (laps + 1) % 128) + (value_b ne laps % 128)
+      let errors = errors + (value_a ne laps + 1) + (value_b ne laps)
     end
     echo "counts at $moment: $&value_a $&value_b, expected $&laps"
   end
 
   * TERMINAL VOLTAGES
-  * Internal nodes of the sense path and of the first, second and last flop of each bank, against the rails
+  * Internal nodes of the shifters and of the first, second and last flop of each bank, against the rails
   let top = vecmax(v(vdd))
-  foreach node xdut.sense_en xdut.clr_n xdut.en_n xdut.mirror_p xdut.mirror_n xdut.x1.common xdut.x9.out_a xdut.x9.out_b xdut.x9.sink_a xdut.x9.sink_b xdut.clk_a xdut.clk_b xdut.x10.clk_n xdut.x10.master xdut.x10.master_n xdut.x10.master_stack xdut.x10.master_hold xdut.x10.slave xdut.x10.slave_hold xdut.x10.slave_stack xdut.ca0_carry ca0 xdut.x11.clk_n xdut.x11.master xdut.x11.master_n xdut.x11.master_stack xdut.x11.master_hold xdut.x11.slave xdut.x11.slave_hold xdut.x11.slave_stack xdut.ca1_carry ca1 xdut.x16.clk_n xdut.x16.master xdut.x16.master_n xdut.x16.master_stack xdut.x16.master_hold xdut.x16.slave xdut.x16.slave_hold xdut.x16.slave_stack xdut.ca6_carry ca6 xdut.x17.clk_n xdut.x17.master xdut.x17.master_n xdut.x17.master_stack xdut.x17.master_hold xdut.x17.slave xdut.x17.slave_hold xdut.x17.slave_stack xdut.cb0_carry cb0 xdut.x18.clk_n xdut.x18.master xdut.x18.master_n xdut.x18.master_stack xdut.x18.master_hold xdut.x18.slave xdut.x18.slave_hold xdut.x18.slave_stack xdut.cb1_carry cb1 xdut.x23.clk_n xdut.x23.master xdut.x23.master_n xdut.x23.master_stack xdut.x23.master_hold xdut.x23.slave xdut.x23.slave_hold xdut.x23.slave_stack xdut.cb6_carry cb6
+  foreach node xdut.clk_a xdut.clk_b xdut.x1.sense xdut.x1.common xdut.x1.mirror xdut.x1.keep_stack xdut.x2.sense xdut.x2.common xdut.x2.mirror xdut.x2.keep_stack xdut.x3.x xdut.x3.y xdut.x3.input_stack xdut.x3.y_stack xdut.x3.out_stack xdut.ca0_b ca0 xdut.x4.x xdut.x4.y xdut.x4.input_stack xdut.x4.y_stack xdut.x4.out_stack xdut.ca1_b ca1 xdut.x9.x xdut.x9.y xdut.x9.input_stack xdut.x9.y_stack xdut.x9.out_stack xdut.ca6_b ca6 xdut.x10.x xdut.x10.y xdut.x10.input_stack xdut.x10.y_stack xdut.x10.out_stack xdut.cb0_b cb0 xdut.x11.x xdut.x11.y xdut.x11.input_stack xdut.x11.y_stack xdut.x11.out_stack xdut.cb1_b cb1
     let highest = vecmax(v($node))
     let lowest = top - vecmin(v($node))
     if highest gt terminal
@@ -244,12 +222,6 @@ foreach rate 0.05g 0.2g 1g top
       echo "over 1.95 V: $node $&highest $&lowest"
     end
   end
-  * CLOCK DELAY
-  * From ph1 crossing ph2 to clk_a at half supply, on the third ph1 rise
-  meas tran tcross WHEN pdiff=0 RISE=3
-  meas tran tclock WHEN v(xdut.clk_a)=0.5*supply RISE=1 TD=$&tcross
-  let delay = (tclock - tcross) * 1e12
-  echo "clock delay at $rate: $&delay ps"
   meas tran current AVG i(vdd) FROM=$&tlaunch TO=$&tstop
   let microamps = -current * 1e6
   if $rate eq 0.2g
@@ -258,9 +230,8 @@ foreach rate 0.05g 0.2g 1g top
   if $rate eq 1g
     echo "counting_current_1ghz_ua = $&microamps"
   end
-  if $rate eq top
-    echo "counting_current_top_ua = $&microamps"
-    echo "clock_delay_top_ps = $&delay"
+  if $rate eq 1.3g
+    echo "counting_current_1300mhz_ua = $&microamps"
   end
 end
 echo "count_errors = $&errors"

@@ -23,9 +23,6 @@ Vodd odd_source 0 PULSE({vtail} {vdd} {launch - edge / 2} {edge} {edge} {period 
 Veven even_source 0 PULSE({vdd} {vtail} {launch - edge / 2} {edge} {edge} {period / 2 - edge} {period} 6)
 Rodd odd_source ph1 300
 Reven even_source ph2 300
-* The other pairs only load the dummy sense stages
-Rodd_rest odd_source odd_rest 300
-Reven_rest even_source even_rest 300
 
 * CONTROL DRIVERS
 Ven_n en_n 0 PWL(0 {vdd} {open} {vdd} {open + 150p} 0 {stop - 75p} 0 {stop + 75p} {vdd})
@@ -35,9 +32,7 @@ XMen en en_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145
 XMcp clr clr_n vdrive vdrive sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcn clr clr_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-Xdut ph1 ph2 odd_rest even_rest odd_rest even_rest odd_rest even_rest odd_rest even_rest odd_rest even_rest
-+ odd_rest even_rest odd_rest even_rest en clr ca0 ca1 ca2 ca3 ca4 ca5 ca6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 vdd vss
-+ ripple_counter
+Xdut ph1 ph2 en clr ca0 ca1 ca2 ca3 ca4 ca5 ca6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 vdd vss ripple_counter
 
 * LOGIC INPUT LOADS
 Cca0 ca0 0 5f

@@ -30,3 +30,11 @@ Fix
 Both banks are built of ``toggle_flop``. The clear forces the slave to the count of zero and the
 master to match, through two NAND gates, so a clear that falls while the clock is high or low
 leaves the same state.
+
+Status
+------
+This readout is not in the landed converter. With it a conversion of the whole converter cost
+about half as much CPU again (135 to 168 s at tt in the ``power`` bench against about 100 s
+without it), and a clean CI run was on course for about 125 minutes, past the 120 minutes after
+which a run does not land. The converter keeps the first counters until the cost of a conversion
+is brought down (doc/simulation.rst).

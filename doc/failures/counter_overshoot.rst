@@ -43,24 +43,3 @@ the counters, which read 0 or 1 instead of 16, 80 and 104 at every frequency of 
 checks wrong). A shorter NMOS keeper is strong enough to fight the evaluation, and the added PMOS
 holds the output high against its own pull-down. None was kept. The static
 master-slave flop for the slow bits has not been tried.
-
-Static toggle flop
-------------------
-The TSPC flops were replaced by a static master-slave toggle flop (see
-``counter_full_speed.rst``), in which no node floats. In the ``readout_count`` deck at ff with the
-die at -40 C the largest excursion beyond a rail fell from 2.23 V (TSPC flops, clocked at 1.8 GHz)
-to 2.057 V (static flops at 1.8 GHz, run of 20 December, ``signoff sim benches/blocks/readout.toml
-readout_count --corner ff --at temp=-40``). That figure is the largest excursion beyond a rail of the
-nodes the deck lists, which bounds every terminal pair from above. What is left comes from coupling
-through gate capacitance on fast edges:
-
-- the middle node of the NAND stacks that force the clear dips to -0.17 V,
-- the master and slave nodes, each between two transmission gates whose gates switch a local
-  inverter delay apart, reach 2.04 V,
-- the clock shifter's two output nodes reach 2.00 to 2.01 V, and the enable inverter's output
-  1.98 V.
-
-None of these has been treated yet. The likely remedies are the clear device at the top of each
-NAND stack, a slower local clock inverter and small node capacitors, each to be checked against the
-count at 1.8 GHz. The exact terminal pairs (``elkvco/terminals.py``) were not taken on these cells
-at ff.

@@ -37,3 +37,11 @@ A 0.42/1.5 um tail in each of the eight stages, and twice-size copies of the dio
 two output nodes in the clock shifter, gated at those nodes by the enable. The measured delay,
 current and step spread are in ``doc/timing.rst``. The stages draw more than the two shifters of
 the first cut did, and the power bench has not been run again on them.
+
+Status
+------
+This readout is not in the landed converter. With it a conversion of the whole converter cost
+about half as much CPU again (135 to 168 s at tt in the ``power`` bench against about 100 s
+without it), and a clean CI run was on course for about 125 minutes, past the 120 minutes after
+which a run does not land. The converter keeps the first counters until the cost of a conversion
+is brought down (doc/simulation.rst).

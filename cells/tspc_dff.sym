@@ -14,14 +14,14 @@ L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=clk dir=in}
 T {clk} -55 -6 0 0 0.2 0.2 {}
 L 4 -80 20 -60 20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=clr_n dir=in}
-T {clr_n} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=clr dir=in}
+T {clr} -55 14 0 0 0.2 0.2 {}
 L 4 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=q dir=out}
 T {q} 55 -6 0 1 0.2 0.2 {}
 L 4 60 20 80 20 {}
-B 5 77.5 17.5 82.5 22.5 {name=carry dir=out}
-T {carry} 55 14 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=qb dir=out}
+T {qb} 55 14 0 1 0.2 0.2 {}
 L 4 -80 40 -60 40 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=vdd dir=inout}
 T {vdd} -55 34 0 0 0.2 0.2 {}

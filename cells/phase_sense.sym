@@ -1,36 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-B 4 -60 -20 60 130 {}
-T {@symname} -40 135 0 0 0.25 0.25 {}
-T {@name} -40 -45 0 0 0.25 0.25 {}
-L 4 -80 0 -60 0 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=inp dir=in}
-T {inp} -55 -6 0 0 0.2 0.2 {}
-L 4 -80 20 -60 20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=inn dir=in}
-T {inn} -55 14 0 0 0.2 0.2 {}
-L 4 -80 40 -60 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=en dir=in}
-T {en} -55 34 0 0 0.2 0.2 {}
-L 4 -80 60 -60 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=clr dir=in}
-T {clr} -55 54 0 0 0.2 0.2 {}
-L 4 60 0 80 0 {}
-B 5 77.5 -2.5 82.5 2.5 {name=mirror_p dir=out}
-T {mirror_p} 55 -6 0 1 0.2 0.2 {}
-L 4 60 20 80 20 {}
-B 5 77.5 17.5 82.5 22.5 {name=mirror_n dir=out}
-T {mirror_n} 55 14 0 1 0.2 0.2 {}
-L 4 -80 80 -60 80 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=vdd dir=inout}
-T {vdd} -55 74 0 0 0.2 0.2 {}
-L 4 -80 100 -60 100 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=vss dir=inout}
-T {vss} -55 94 0 0 0.2 0.2 {}
