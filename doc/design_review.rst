@@ -255,28 +255,31 @@ so.
        devices, each in its own guard ring, 69 um of channel track a phase) and ran 2.3 to 2.8
        times slower than its schematic. The segments fell to 12, 7 and 12 codes.
      - fatal
-     - The core is drawn again in two rows of four cells back to back with multi-finger devices
-       sharing diffusion, every main link one place long and shielded phase tracks
-       (doc/ring_core_layout.rst). The budget of 8 fF a phase and 1 fF of coupling is missed
-       (doc/failures/ring_core_wire_budget.rst).
-     - ``ring_core.wiring_fF`` and ``ring_core.area_um2`` of the ring configuration; the wiring of
-       each phase in doc/ring_core_layout.rst; ``segment_codes`` on the extracted core in CI.
+     - Open. A compact drawing in two rows of four cells back to back, with multi-finger devices
+       sharing diffusion and shielded phase tracks, passed DRC and LVS at 9.36 fF a phase and
+       1596 um2 (the 8 fF and 1 fF budgets missed, doc/failures/ring_core_wire_budget.rst), but
+       is not landed, because its faster ring put a clean CI run at about 115 minutes
+       (doc/ring_core_layout.rst, section Compact drawing).
+     - ``ring_core.wiring_fF`` and ``ring_core.area_um2`` of the ring configuration;
+       ``segment_codes`` on the extracted core in CI (pending).
    * - L2
      - A compact core alone leaves the bottom at ss, -40 C and the top at ss, 125 C near 12 codes.
      - fatal at a corner
      - Tail, degeneration and pull-downs sized as one case with the real readout load and 8 fF a
        phase: tail W 68 um, degeneration L 1 um, input NMOS and NMOS enables twice as wide
-       (doc/failures/ring_hot_top.rst). The top at ss, 125 C stays near 14 codes.
-     - ``segment_codes`` at tt, ss and ff in CI. The convert bench at ss, 125 C is not run in this
-       revision, so that case stays on the pending list.
+       (doc/failures/ring_hot_top.rst). That stage launched out of order on the drawn core at the
+       top of the range, so the landed core keeps the first sizes and is open at ss.
+     - ``segment_codes`` at tt, ss and ff in CI (pending at ss). The convert bench at ss, 125 C is
+       not run in this revision, so that case stays on the pending list.
    * - L3
      - The sampler was sized against a stand-in tail, and the benches started the hold node up to
        40 mV off.
      - serious
      - The sampler decks carry the ring core and the fine quantizer on the hold node, and the
-       conversion runner starts the hold node from the transfer measured there at each corner
-       (doc/sampler.rst).
-     - ``input_step`` deck at tt, ss and ff; ``tests/test_bench.py`` for the transfer table.
+       conversion runner starts the hold node from a three-point transfer at each corner. That
+       transfer was measured with the resized stage's tail, not the landed one (doc/sampler.rst).
+     - ``input_step`` deck at tt, ss and ff on the resized stage; not yet run on the landed core
+       (pending). ``tests/test_bench.py`` for the transfer table.
    * - L4
      - The string's 0.29 mA crossed the 1.5 Ohm foot switch and the reference source only while
        calibrating, so the table carried -0.2 to +0.1 LSB that service did not.
@@ -288,16 +291,19 @@ so.
    * - L5
      - The counters' clock shifter loaded ph1 and ph2 alone and spread the 16 step times by half.
      - serious
-     - The counters sense ph1 and ph2 through a stage no larger than a fine quantizer input, and
-       every other phase pair carries an identical dummy (doc/timing.rst).
-     - ``ring.step_spread_pct`` printed at every corner. The mismatch run (``make mc``) is not
-       repeated in this revision.
+     - Open. A sense stage no larger than a fine quantizer input, with an identical dummy on every
+       other phase pair, was built and gave 1.9 to 2.4% at tt and ff and 6.4% at the bottom at ss
+       on the drawn core, but it is not landed, because with it a conversion cost about half as
+       much CPU again and CI ran past its time limit (doc/failures/counter_sense_stage.rst).
+     - ``ring.step_spread_pct`` printed at every corner (pending).
    * - L6
      - The second counter flop, clocked from the first flop's dynamic node, missed every third
        edge at 1.3 GHz at ff, -40 C.
      - serious
-     - Every counter stage after the first is clocked from a restored output (doc/timing.rst).
-     - ``readout_count`` deck at ff, -40 C; ``alignment_cold`` in CI on the drawn core.
+     - Open. Static toggle flops clocked from restored outputs counted right at 1.8 GHz at ff,
+       -40 C (``readout_count`` deck), but are not landed, as L5 (doc/failures/counter_full_speed.rst).
+       The landed ring keeps its first sizes and stays under about 1 GHz there.
+     - ``alignment_cold`` in CI on the drawn core (pending).
    * - L7
      - The step rule on whole raw codes allowed only 10 to 20 ps on a full-speed ring, which no CI
        could hold.
@@ -329,8 +335,8 @@ so.
    * - N2
      - Equal loads built from the clock shifter's input would cost more than the power limit.
      - serious
-     - As L5. The ring was sized with two fine quantizer loads on every phase, 8 fF of wiring, the
-       real attenuation and a 77 ns window.
+     - As L5. The resized stage was sized with two fine quantizer loads on every phase, 8 fF of
+       wiring, the real attenuation and a 77 ns window.
      - ``ring.step_spread_pct``; ``power`` at tt in CI.
    * - N3
      - At ss, 125 C the ring's pull-downs set the top of the range, and a wider tail alone leaves
@@ -338,7 +344,7 @@ so.
      - serious
      - Pull-downs and their enables twice as wide with the tail (doc/failures/ring_hot_top.rst).
        A tail three times as wide lowered the slope at the top. The fastest ring (ff, -40 C, top)
-       ran at 1.11 GHz in the sizing runs.
+       ran at 1.11 GHz in the sizing runs. Not landed, as L2.
      - ``alignment_cold`` in CI; the convert bench at ss, 125 C is not run in this revision.
    * - N4
      - No feed inside the IP removes the drop across the reference source.

@@ -126,9 +126,11 @@ Results
 
 Every figure below is from the schematic (build/spice netlists, estimated wire loads) driven
 through the real ``clock_driver`` netlist, whose inputs come from buffers sized like standard
-cells, with the string and all 33 tap switches on the bus and the tail (nfet_01v8_lvt, W 40 um,
-L 0.5 um, source at 0.1 V, drain at 0.6 V) as the load. The decks are in ``benches/blocks`` and run
-with ``signoff sim benches/blocks/input.toml DECK --corner C``.
+cells, with the string and all 33 tap switches on the bus. The decks are in ``benches/blocks`` and
+run with ``signoff sim benches/blocks/input.toml DECK --corner C``. Unless a table says otherwise,
+the load on the hold node was a stand-in tail (nfet_01v8_lvt, W 40 um, L 0.5 um, source at 0.1 V,
+drain at 0.6 V). The decks now carry the ring core itself, with the fine quantizer on its phases,
+because the tail gate's charge follows the tail's own operating point.
 
 Transfer and settling, ``input_step`` deck. The input steps between 0.75 and 1.35 V through 1 kOhm
 at the start of a track and once during a hold. Held values are taken late in the hold. Settling
@@ -147,6 +149,22 @@ The ss and ff rows are the final circuit, with the clocked input select. The tt 
 the statically boosted select that came before it, which held the ss row 0.12 V low at the top
 (doc/failures/input_select_tracking.rst). Kick is the charge drawn through the 1 kOhm source in the
 first 5 ns of a track at 1.35 V, and boost is the sampling switch's gate less the bus at 1.35 V.
+
+With the ring core on the hold node the transfer bows, because the tail's gate charge changes with
+its drain. The table below is the same deck on a copy whose ring core was a parametrised netlist of
+the resized stage (a 68 um tail, doc/failures/ring_hot_top.rst), not the landed 34 um tail. Held
+values are taken late in the hold, at the end of the count, which is where the next conversion
+starts. The conversion runner starts the hold node from these three levels (``HELD_LEVELS`` in
+elkvco/bench.py) until the deck has run on the landed core, which was started but stopped before
+it finished.
+
+=======  ========  ========  ========  =======  ========  =======  ==========  ==========  =======
+Corner   0.75 V    1.05 V    1.35 V    Slope    Offset    Bow      Rise (LSB)  Fall (LSB)  Kick
+=======  ========  ========  ========  =======  ========  =======  ==========  ==========  =======
+tt       0.645 V   0.847 V   1.062 V   0.695    0.124 V   -6.2 mV  -0.10       0.11        0.08 pC
+ss       0.644 V   0.845 V   1.057 V   0.688    0.128 V   -5.0 mV  -0.13       0.14        0.01 pC
+ff       0.647 V   0.852 V   1.070 V   0.706    0.118 V   -6.6 mV  -0.19       0.20        0.09 pC
+=======  ========  ========  ========  =======  ========  =======  ==========  ==========  =======
 
 Path offset, ``input_path`` deck. Taps 1, 16 and 31 are each held for two real conversions after
 the tap below them, then ``cal`` falls and the same ideal divider voltages are applied through

@@ -170,6 +170,16 @@ count, which puts the 32 idle tap switches (256 devices) at about a fifth of it.
 The two operating points that find the floating nodes add about 4 to 9 s of wall time each before
 the transient.
 
+A readout for the full-speed ring (a sense stage and its dummies on every phase pair, static
+toggle flops in the counters, 404 devices against 221) raised a conversion to 135 to 168 s at tt in
+the ``power`` bench. A clean ``.ci/run`` with it converted 105 of about 230 conversions in its
+first 58 minutes, at 190 to 250 s a conversion, and was stopped because it was on course for about
+125 minutes. The compact ring core alone, with the first readout, still cost 119, 141 and 163 s
+at the bottom, middle and top at tt in the ``power`` bench, about 115 minutes of CI. Neither is
+landed (doc/failures/counter_sense_stage.rst and Ring core layout, section Compact drawing), and
+the cost of a conversion must come down before they can be. The lever is a larger step chosen on
+continuous counts at every corner (above), since the cost follows the ring's speed.
+
 The levers left, each to be taken only once the convergence check above passes with it at the
 bottom, middle and top of every corner:
 

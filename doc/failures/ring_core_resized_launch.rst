@@ -49,3 +49,9 @@ The resized stage is not landed. The core keeps the first sizes, which launch in
 compact drawing at tt, ss and ff. A launch that holds with the resized stage needs cell 1's
 pull-down stack ready at release, for example a precharge of its stack node to ``vt`` that does
 not also free cell 2's feed-forward early.
+
+Not landed
+----------
+The compact drawing is not the landed core, because its faster ring took a clean CI run toward
+its time limit (Ring core layout, section Compact drawing).
+

@@ -73,3 +73,9 @@ The core is drawn at 9.18 fF and 1.72 fF. The track alone, two cells long and sh
 3.4 fF, so 8 fF needs a cell whose channel crossings are fewer, shorter or farther apart (for
 example inputs that cross on metal1, which needs wider output contacts and a wider cell), a
 narrower cell, or links that do not cross the NMOS strips.
+
+Not landed
+----------
+The compact drawing is not the landed core, because its faster ring took a clean CI run toward
+its time limit (Ring core layout, section Compact drawing).
+

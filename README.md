@@ -34,10 +34,6 @@ input with no memory of the sample before. The converter calibrates itself at st
 - The ring core has LVT pull-downs, a wide and short LVT tail with light res_high_po degeneration,
   and a switched diode-connected PMOS that holds the reset tail level within tens of mV of the
   running one (doc/ring_core.rst).
-- The counters sense ph1 and ph2 through a stage with 1 um inputs, the size of a fine quantizer
-  input, and every other phase pair carries an identical dummy of it, so all 16 phases see the
-  same readout load. Every counter stage after the first is a static toggle flop clocked from the
-  restored output of the stage before (doc/timing.rst).
 - The counters are gated off by a transistor-level replica of the fine quantizer's latch on the
   same PHIBUF net, whose decision pulls the gate down through a 2 um LVT device and which the
   capture sets again while the ring is in reset (doc/timing.rst).
@@ -45,10 +41,11 @@ input with no memory of the sample before. The converter calibrates itself at st
   them only while calibrating, and the benches drive both pins through 0.25 Ohm. Inside the IP the
   string's power switch (10,800 um) moves no tap by more than 0.026 LSB, and the sampler's plates
   take VREFN at the pin (doc/sampler.rst).
-- The ring core is drawn by a Magic script (`layout/ring_core.tcl`, `make core`) that paints
-  multi-finger devices sharing diffusion: two rows of four cells back to back (1 to 4 above, 8 to
-  5 below), so every main link is one place long, with shielded phase tracks, identical exits and
-  dummies at the row ends (doc/ring_core_layout.rst). The converter's benches
+- The ring core is drawn by a Magic script (`layout/ring_core.tcl`, `make core`): eight identical
+  cells in one row, placed in the folded order 1, 8, 2, 7, 3, 6, 4, 5 so that every link has the
+  same length, with dummies at both ends (doc/ring_core_layout.rst). A compact drawing (two rows of
+  four cells, 9.4 fF of wiring a phase against 23.5 fF) passed DRC and LVS but is not landed,
+  because its faster ring takes CI too near its time limit (doc/simulation.rst). The converter's benches
   simulate it from its capacitance-only extraction.
 
 Loop break. The specification names transmission gates for breaking the loop in reset. The ring
@@ -65,9 +62,18 @@ the converter. Every other block is its transistor-level schematic with estimate
 
 The CI run named below is `.ci/run` on a clean clone of commit 0f6fdfe ("Largest step chosen on
 the drawn core, midpoints at every corner in CI, alignment period from the ph1 rises that fit"),
-with HOME empty. It ended
-SIGNOFF OPEN for both configurations, with every failing item on the pending list. Later commits
-change documents and the reasons in the pending list only, and `.ci/run` was not repeated on them.
+with HOME empty. It ended SIGNOFF OPEN for both configurations, with every failing item on the
+pending list.
+
+The submitted revision keeps that ring core and readout and changes the benches and the reference
+feed: both reference pins are driven through 0.25 Ohm, the string's power switch is three times as
+wide, the floating nodes of each conversion are found from the netlist and the calibration bus
+starts where the previous conversion leaves it, and the ring bench runs its three inputs in a
+loop. A clean `.ci/run` of this revision was started but could not finish inside the working
+session, so no figure in the table below comes from it, and the figures of a run of it may differ
+from those of 0f6fdfe. The six path-offset conversions at tt (reference pins through 0.25 Ohm,
+wider string switch, bus started from the previous conversion) gave -0.071 LSB at worst, against
+-0.33 LSB in the table.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -153,6 +159,12 @@ drawn core's configuration at the same time. The CI run named under Results took
 codes and the ring configuration's loads", which converted the midpoints at tt alone at 20 and
 10 ps, took 5,822 s. Both are over the 60-minute bound of this project and the specification's
 30-minute aim, and the pending list carries it (conversion_cpu).
+
+Each conversion now runs two operating points before its transient, to find the floating nodes
+(doc/simulation.rst). A ring at full speed costs more: with the compact ring core a conversion took
+119 to 163 s at tt even with the first readout, and a clean `.ci/run` with the compact core and a
+full-speed readout was stopped after 58 minutes with 105 of about 230 conversions done, on course
+for about 125 minutes. That is why neither is landed yet.
 
 ## Layout of the project
 
