@@ -9,7 +9,7 @@ from pathlib import Path
 
 from elkvco import measure
 from elkvco.measure import MeasureError
-from elkvco.terminals import GROUND, KIT_DEVICE, _instance, read_subckts
+from elkvco.terminals import GROUND, KIT_DEVICE, _instance, read_subckts, scope
 
 VREFP = 1.35
 VREFN = 0.75
@@ -405,18 +405,7 @@ def _element_kind(name, model):
 def flatten(subckts, cell, nodes, prefix):
     """Every element below an instance of `cell` as (name, kind, nets): nfet and pfet (d, g, s, b),
     resistor, capacitor or source."""
-    if cell not in subckts:
-        raise MeasureError(f"no subcircuit {cell}")
-    ports, body = subckts[cell]
-    if len(ports) != len(nodes):
-        raise MeasureError(f"{prefix}: {cell} has {len(ports)} ports, the instance gives {len(nodes)}")
-    mapping = dict(zip(ports, nodes))
-
-    def net(name):
-        if name in mapping:
-            return mapping[name]
-        return GROUND if name == GROUND else f"{prefix}.{name}"
-
+    body, net = scope(subckts, cell, nodes, prefix)
     found = []
     for words in body:
         name = f"{prefix}.{words[0]}"

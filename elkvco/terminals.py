@@ -47,8 +47,8 @@ def _instance(words):
     return plain[:-1], plain[-1]
 
 
-def devices(subckts, cell, nodes, prefix):
-    """Every kit device below an instance of `cell` whose ports meet `nodes`, as (name, terminal nets)."""
+def scope(subckts, cell, nodes, prefix):
+    """Body lines of an instance of `cell`, and the net name of each of its local names."""
     if cell not in subckts:
         raise MeasureError(f"no subcircuit {cell}")
     ports, body = subckts[cell]
@@ -61,6 +61,12 @@ def devices(subckts, cell, nodes, prefix):
             return mapping[name]
         return GROUND if name == GROUND else f"{prefix}.{name}"
 
+    return body, net
+
+
+def devices(subckts, cell, nodes, prefix):
+    """Every kit device below an instance of `cell` whose ports meet `nodes`, as (name, terminal nets)."""
+    body, net = scope(subckts, cell, nodes, prefix)
     found = []
     for words in body:
         if not words[0].startswith("x"):
