@@ -4,7 +4,7 @@ Ring sized for a compact core: the top of the range at ss, 125 C
 Seen
 ----
 With the compact core's wiring budget (8 fF a phase) and the real readout on every phase (two fine
-quantizer inputs, each with its 2 fF wire estimate), the ring core as first drawn gave 0.86 GHz/V
+quantizer inputs, each with its 2 fF wire estimate), the ring core with its first sizes gave 0.86 GHz/V
 at the bottom of the range at ss, -40 C (gate 0.64 to 0.68 V) and 0.82 GHz/V at the top at ss,
 125 C (gate 1.00 to 1.04 V). With the real attenuation of 0.648 and a 77 ns window one GHz/V is
 14.97 raw codes a segment, so both ends gave about 12 codes against the specification's 16.
