@@ -69,9 +69,12 @@ The submitted revision keeps that ring core and readout and changes the benches 
 feed: both reference pins are driven through 0.25 Ohm, the string's power switch is three times as
 wide, the floating nodes of each conversion are found from the netlist and the calibration bus
 starts where the previous conversion leaves it, and the ring bench runs its three inputs in a
-loop. A clean `.ci/run` of this revision was started but could not finish inside the working
-session, so no figure in the table below comes from it, and the figures of a run of it may differ
-from those of 0f6fdfe. The six path-offset conversions at tt (reference pins through 0.25 Ohm,
+loop. A clean `.ci/run` of this revision (commit fe527ef, which differs from the submitted one by
+two refactors with identical outputs and by documents) was started but could not finish inside
+the working session. In its first 50 minutes it gave 0 steps out of order at tt, ss and ff in the
+ring bench of both configurations, SIGNOFF OPEN for the ring configuration, 0.922 mW at tt in the
+power bench, and a conversion cost 142 s at tt, 124 s at ss and 199 s at ff. Every other figure in
+the table below is from 0f6fdfe, and a whole run of this revision may differ from it. The six path-offset conversions at tt (reference pins through 0.25 Ohm,
 wider string switch, bus started from the previous conversion) gave -0.071 LSB at worst, against
 -0.33 LSB in the table.
 
