@@ -69,8 +69,8 @@ The submitted revision keeps that ring core and readout and changes the benches 
 feed: both reference pins are driven through 0.25 Ohm, the string's power switch is three times as
 wide, the floating nodes of each conversion are found from the netlist and the calibration bus
 starts where the previous conversion leaves it, and the ring bench runs its three inputs in a
-loop. A clean `.ci/run` of this revision (commit fe527ef, which differs from the submitted one by
-two refactors with identical outputs and by documents) was started but could not finish inside
+loop. A clean `.ci/run` of this revision (commit fe527ef, which differs from the submitted one by one
+refactor with identical outputs and by documents) was started but could not finish inside
 the working session. In its first 50 minutes it gave 0 steps out of order at tt, ss and ff in the
 ring bench of both configurations, SIGNOFF OPEN for the ring configuration, 0.922 mW at tt in the
 power bench, and a conversion cost 142 s at tt, 124 s at ss and 199 s at ff. Every other figure in
