@@ -15,9 +15,10 @@ of its count.
   hold (``trk_vin``, ``trk_cal`` and ``bp`` low) and the ring in reset, and holds nothing else.
 - The nodes that float in hold are read from that operating point and the netlist
   (``bench.floating_nodes``). Starting from the supplies, the sources and the converter's input
-  pins, a node is driven if a resistor joins it to a driven node, or a channel whose gate stands
-  more than 0.3 V past the driven side (above it for an NMOS, below it for a PMOS). Every other node
-  floats. The floating node's own level is never used, because it sits wherever gmin leaves it.
+  pins, a node is driven if a resistor joins it to a driven node, or a channel whose gate is itself
+  driven and stands more than 0.3 V past the driven side (above it for an NMOS, below it for a
+  PMOS). Every other node floats. The floating node's own level is never used, neither as an end
+  nor as a gate, because it sits wherever gmin leaves it.
   At ss the calibration bus sat at 0.07 V there, and an idle tap switch whose gate stood at 0.39 V
   looked on against it.
 - A second pass holds each floating node that has a start value at that value, and the search is

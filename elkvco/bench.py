@@ -435,7 +435,13 @@ def _passes(name, kind, gate, driven_volts):
 
 
 def floating_nodes(elements, volts, driven):
-    """Nets that no channel, resistor or source ties to a driven net, from an operating point."""
+    """Nets that no channel, resistor or source ties to a driven net, from an operating point.
+
+    A channel joins its two sides only when its gate is itself driven and stands past the driven
+    side by ON_VOLTS. A gate that floats counts as off at any level, because gmin sets that level
+    (a selected tap switch's boosted gate sat at 1.30 V at ss, which looked like its weak recharge
+    PMOS turned on).
+    """
     def level(net):
         if net == GROUND:
             return 0.0
@@ -444,6 +450,7 @@ def floating_nodes(elements, volts, driven):
         return volts[net]
 
     links = {}
+    gated = {}
     for name, kind, nets in elements:
         for net in nets:
             level(net)
@@ -455,8 +462,10 @@ def floating_nodes(elements, volts, driven):
             drain, gate, source = nets[:3]
             links[drain].append((source, (name, kind, gate)))
             links[source].append((drain, (name, kind, gate)))
+            gated.setdefault(gate, []).append((name, kind, drain, source))
     reached = set()
-    todo = [net for net in set(driven) | {GROUND} if net in links]
+    known = set(driven) | {GROUND}
+    todo = [net for net in known if net in links]
     if not todo:
         raise MeasureError("no driven net meets the circuit")
     while todo:
@@ -464,10 +473,17 @@ def floating_nodes(elements, volts, driven):
         if net in reached:
             continue
         reached.add(net)
+        known.add(net)
+        # a channel gated by this net may now join a net reached before to one that is not
+        for name, kind, drain, source in gated.get(net, ()):
+            for near, far in ((drain, source), (source, drain)):
+                if near in reached and far not in reached and _passes(name, kind, level(net), level(near)):
+                    todo.append(far)
         for other, channel in links[net]:
             if other in reached:
                 continue
-            if channel is None or _passes(channel[0], channel[1], level(channel[2]), level(net)):
+            if channel is None or (channel[2] in known
+                                   and _passes(channel[0], channel[1], level(channel[2]), level(net))):
                 todo.append(other)
     return sorted(net for net in links if net not in reached and net not in driven)
 

@@ -175,11 +175,19 @@ def test_a_floating_node_at_a_low_level_does_not_turn_its_switch_on():
     assert "hold_out" in bench.floating_nodes(small_circuit(), volts, DRIVEN)
 
 
-def test_a_boost_that_collapses_joins_the_island_to_the_supply():
-    # the weak PMOS turns on once its gate falls below the top plate
+def test_a_floating_gate_leaves_its_channel_off_at_any_level():
+    # gmin leaves the boosted gate 0.8 V below the top plate, which would turn the weak PMOS on
+    # if the floating gate's level counted
     volts = hold_voltages(**{"x1.gate": 1.0, "x1.top": 1.8})
-    found = bench.floating_nodes(small_circuit(), volts, DRIVEN)
-    assert "x1.top" not in found and "x1.gate" not in found
+    assert bench.floating_nodes(small_circuit(), volts, DRIVEN) == ["hold_out", "x1.gate", "x1.stack", "x1.top"]
+
+
+def test_a_channel_turns_on_once_its_gate_is_reached_later():
+    # the stack's lower device is gated by trk_n, which the search reaches only through the inverter
+    volts = hold_voltages(trk=0.0, **{"x1.trk_n": 1.8})
+    elements = small_circuit() + [("x1.xextra", "nfet", ["x1.stack", "x1.trk_n", "0", "0"])]
+    assert "x1.stack" not in bench.floating_nodes(elements, volts, DRIVEN)
+    assert "x1.stack" in bench.floating_nodes(small_circuit(), volts, DRIVEN)
 
 
 def test_floating_search_refuses_missing_or_unknown_input():
