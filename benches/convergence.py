@@ -7,7 +7,7 @@ from pathlib import Path
 from elkvco import bench, measure
 
 REFERENCE_PS = 5
-CANDIDATES_PS = (20, 30, 40)
+CANDIDATES_PS = (20, 30, 40, 60, 80)
 SEGMENTS = (0, 16, 31)
 
 # LIMITS AGAINST THE REFERENCE

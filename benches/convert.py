@@ -34,6 +34,7 @@ offsets = measure.held_offsets(tap_held, vin_held, bench.hold_gain(os.environ["S
 for k, offset in zip(PATH_TAPS, offsets):
     print(f"path_offset_lsb_tap{k:02d} = {offset:.3f}")
 print(f"path_offset_lsb = {measure.worst(offsets):.3f}")
+print(f"path_offset_abs_lsb = {abs(measure.worst(offsets)):.3f}")
 if args.path:
     sys.exit(0)
 

@@ -178,8 +178,8 @@ so.
      - About 85 s of CPU a conversion, with the midpoints at ss and ff left out of CI.
      - serious
      - Leaner counters (296 to 216 devices), a shorter capture tail in the bench, and the largest
-       step chosen by the convergence check of doc/simulation.rst on the drawn core (40 ps at tt and
-       ss, 30 ps at ff). The midpoints now run at every corner in CI.
+       step chosen by the convergence check of doc/simulation.rst (now 80 ps at tt and ss and
+       20 ps at ff on the compact core). The midpoints now run at every corner in CI.
      - CPU a conversion and CI time in the README, from the CI run.
    * - R8
      - Switch terminals reached 1.96 to 2.10 V at ff.
@@ -255,11 +255,10 @@ so.
        devices, each in its own guard ring, 69 um of channel track a phase) and ran 2.3 to 2.8
        times slower than its schematic. The segments fell to 12, 7 and 12 codes.
      - fatal
-     - Open. A compact drawing in two rows of four cells back to back, with multi-finger devices
-       sharing diffusion and shielded phase tracks, passed DRC and LVS at 9.36 fF a phase and
-       1596 um2 (the 8 fF and 1 fF budgets missed, doc/failures/ring_core_wire_budget.rst), but
-       is not landed, because its faster ring put a clean CI run at about 115 minutes
-       (doc/ring_core_layout.rst, section Compact drawing).
+     - The core is drawn again in two rows of four cells back to back, with multi-finger devices
+       sharing diffusion and shielded phase tracks: 9.36 fF a phase and 1596 um2
+       (doc/ring_core_layout.rst). The 8 fF and 1 fF budgets are missed
+       (doc/failures/ring_core_wire_budget.rst, pending row ring_wiring).
      - ``ring_core.wiring_fF`` and ``ring_core.area_um2`` of the ring configuration;
        ``segment_codes`` on the extracted core in CI (pending).
    * - L2
@@ -287,7 +286,8 @@ so.
      - The foot switch is three times as wide (0.020 to 0.026 LSB at tap 1 inside the IP), the
        plates take VREFN at the pin, and the benches drive both reference pins through 0.25 Ohm,
        which the README states as the largest source impedance the IP needs.
-     - ``input_reference`` deck at tt, ss and ff; ``convert.path_offset_lsb`` at every corner.
+     - ``input_reference`` deck at tt, ss and ff; the project row ``path_offset``
+       (``convert.path_offset_abs_lsb``, at most 0.25 LSB) at every corner in CI.
    * - L5
      - The counters' clock shifter loaded ph1 and ph2 alone and spread the 16 step times by half.
      - serious
@@ -311,8 +311,9 @@ so.
      - The step is judged on the continuous phase count at the sampling instant: calibrated
        midpoint within 0.1 LSB, segment length within 2% and step spread within 2 points of a
        5 ps run (doc/simulation.rst).
-     - ``make convergence``; tests of the phase count in ``tests/test_measure.py``. Only the top
-       segment at tt was run in this revision (40 ps stands there).
+     - ``make convergence``; tests of the phase count in ``tests/test_measure.py``. Run at the
+       bottom, middle and top of tt, ss and ff on the compact core: 80 ps stands at tt and ss,
+       20 ps at ff, where 30 and 40 ps shortened the segments by 2.4 to 2.9%.
    * - L8
      - ``make typ`` stopped at the first missed row, so the step bench never ran.
      - serious
@@ -326,7 +327,9 @@ so.
        select's turn-off step), and the floating nodes are found from the netlist and an operating
        point with nothing held, not from a list.
      - ``tests/test_bench.py`` with the made-up netlist in tests/cases; a run of two conversions
-       in a row at tt (doc/failures/bus_start_state.rst).
+       in a row at tt (doc/failures/bus_start_state.rst). A floating gate at any level now counts
+       as off, after the selected tap switch's gate was taken as driven at ss and the convert
+       bench there failed ``function``; ``path_offset`` (a project row, 0.25 LSB) in CI.
    * - N1
      - A tolerance under one raw code cannot be judged on whole codes.
      - serious

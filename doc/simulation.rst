@@ -92,58 +92,67 @@ continuous phase count at the sampling instant.
   before the instant, leaving out the first period, in percent of the mean step.
 
 ``make convergence`` (``benches/convergence.py``) converts tap k, midpoint k and tap k + 1 of the
-bottom, middle and top segments (k = 0, 16 and 31) at 5 ps and at each candidate step (20, 30 and
-40 ps). For each candidate it prints how far the calibrated midpoint 8k + 8 (m - R_k)/(R_k+1 - R_k)
+bottom, middle and top segments (k = 0, 16 and 31) at 5 ps and at each candidate step (20, 30,
+40, 60 and 80 ps). For each candidate it prints how far the calibrated midpoint 8k + 8 (m - R_k)/(R_k+1 - R_k)
 moved (LSB), how far the segment's length R_k+1 - R_k moved (%), how far the spread moved (points)
 and the CPU a conversion. A candidate stands where, in every segment, the midpoint moves by at most
 0.1 LSB, the length by at most 2% and the spread by at most 2 points. A subset runs with
 ``--segments`` and ``--candidates``.
 
-Only the top segment at tt has been run so far (``benches/convergence.py --segments 31
---candidates 40`` as a command bench at tt, two simulations at a time on a shared machine, with the
-drawn ring core, whose period at the top was 1.54 ns at the time). The 40 ps step stands there:
+The runs below were made on the compact drawn core, the landed one, in a working copy before it was
+landed: ``benches/convergence.py`` as a command bench at each corner, three simulations at a time
+for each corner and the three corners at once, so up to 17 simulations shared the eight cores and
+the CPU figures carry that load. tt and ss ran ``--candidates 60 80``. At ff the run with
+``--candidates 40 60 80`` was stopped once 40 ps had failed, and the 20 and 30 ps candidates were
+run afterwards on the same nine conversions through ``bench.run_all`` and compared with the first
+run's 5 ps references by the bench's own measures (a scratch script); 60 ps at ff was not
+completed.
 
-==================================  ==========  ==========  ==========
-Figure                              5 ps        40 ps       Moved
-==================================  ==========  ==========  ==========
-Tap 31, tap 32 (continuous count)   807.02,     804.71,     \-
-                                    825.10      822.98
-Raw codes of tap 31, mid 31, tap 32 809, 818,   807, 816,   2 codes
-                                    827         825
-Calibrated midpoint 31              251.957     251.977     0.021 LSB
-Segment length                      18.08       18.26       1.03%
-Step spread (worst of the three)    34.1%       35.2%       1.11 points
-CPU a conversion                    484 s       101 s       \-
-==================================  ==========  ==========  ==========
+The 5 ps references (calibrated midpoint in LSB, segment length in continuous counts):
 
-Every raw code moved by two, which the earlier rule would have refused, while the calibrated
-midpoint moved by a fifth of its tolerance. The bottom and middle segments and the ss and ff
-corners were not run.
+=======  ===============  ================  ================
+Corner   Segment 0        Segment 16        Segment 31
+=======  ===============  ================  ================
+tt       3.938, 18.79     131.969, 20.01    252.055, 18.24
+ss       3.924, 12.01     132.024, 18.43    252.032, 17.31
+ff       3.971, 21.65     131.983, 20.13    252.018, 18.38
+=======  ===============  ================  ================
 
-The runs below chose the steps in use now by the earlier rule, under which no raw code of
-midpoints 0, 16 and 31 could move by more than one from a 5 ps run. They were made by ``make
-convergence`` on the drawn and extracted ring core, the three corners side by side with six
-simulations on the eight cores. The 5 ps codes were 137, 348 and 543 at tt, 40, 213 and 395 at
-ss, and 294, 521 and 716 at ff.
+The worst move over the three segments at each candidate (limits 0.1 LSB, 2% and 2 points):
 
-=====================  =====  =====  =====  ==============================
-Setting                tt     ss     ff     CPU a conversion (tt, ss, ff)
-=====================  =====  =====  =====  ==============================
-5 ps (reference)       \-     \-     \-     543, 503, 545 s
-20 ps                  0      0      0      182, 141, 159 s
-30 ps                  0      0      1      131, 115, 135 s
-40 ps                  0      0      2      108, 91, 120 s
-=====================  =====  =====  =====  ==============================
+=======  =====  ========  ========  ========  ===========  ======
+Corner   Step   Midpoint  Length    Spread    CPU a        Stands
+                (LSB)     (%)       (points)  conversion
+=======  =====  ========  ========  ========  ===========  ======
+tt       60 ps  0.020     1.54      1.80      162 s        yes
+tt       80 ps  0.049     1.24      1.67      123 s        yes
+ss       60 ps  0.074     1.46      0.85      81 s         yes
+ss       80 ps  0.017     1.60      0.82      83 s         yes
+ff       20 ps  0.022     1.08      0.37      150 s        yes
+ff       30 ps  0.078     2.45      0.86      131 s        no
+ff       40 ps  0.069     2.93      1.09      196 s        no
+=======  =====  ========  ========  ========  ===========  ======
 
-We use 40 ps at tt and ss and 30 ps at ff (``bench.STEP_PS``). At ff 40 ps lost two codes at the
-top midpoint, where the ring runs fastest. The ``terminals`` bench keeps 10 ps, because its figure
-is a peak voltage on a switch edge and not a code. The ``alignment`` bench keeps 20 ps at every
-corner, because its skew figure times the latch decisions against the counter gate.
+The 5 ps references cost 861 s (tt), 627 s (ss) and 923 s (ff) a conversion. We use 80 ps at tt
+and ss and 20 ps at ff (``bench.STEP_PS``). The moves do not fall steadily with the step (at tt
+the middle segment moved 1.54% at 60 ps and 0.11% at 80 ps), so the length carries about 1.5% of
+scatter from run to run. At ff 30 and 40 ps shortened the middle and top segments by 2 to 3%, all
+the same way, which is a slower ring at the larger step, and both are refused. At ff the cost
+hardly follows the step, because the ring is fast enough that the truncation error sets most time
+points. The segment lengths above already show the landed core's segments: 12.0 codes at the
+bottom at ss, and 17.3 to 21.7 everywhere else.
 
-An earlier check on the schematic ring core, which runs 2.3 to 2.8 times faster than the drawn one,
-allowed only 20 ps at tt and ss and 10 ps at ff. Bypass (``.options bypass=1``) moved codes by two
-or more at every corner there, so it is not used. The step must be checked again whenever the ring
-core's layout changes its speed.
+The ``terminals`` bench keeps 10 ps, because its figure is a peak voltage on a switch edge and not
+a code. The ``alignment`` bench keeps 20 ps at every corner, because its skew figure times the
+latch decisions against the counter gate.
+
+Before the compact core was landed, the steps were 40 ps at tt and ss and 30 ps at ff, chosen on
+the first drawn core by an earlier rule under which no raw code of midpoints 0, 16 and 31 could
+move by more than one from a 5 ps run. On that core the continuous check was run for the top
+segment at tt only, where 40 ps stood (0.021 LSB, 1.03%, 1.11 points) while every raw code moved
+by two. On the schematic core, faster still, the earlier rule allowed only 20 ps at tt and ss and
+10 ps at ff, and bypass (``.options bypass=1``) moved codes by two or more at every corner. The step
+must be checked again whenever the ring core's layout changes its speed.
 
 Cost
 ----

@@ -9,4 +9,8 @@ view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1400, 520)
+
+# Image shaped like the layout, 850 pixels wide, to stay under 200 kB
+box = view.active_cellview().cell.dbbox()
+width = 850
+view.save_image(png, width, int(width * box.height() / box.width()))

@@ -41,12 +41,11 @@ input with no memory of the sample before. The converter calibrates itself at st
   them only while calibrating, and the benches drive both pins through 0.25 Ohm. Inside the IP the
   string's power switch (10,800 um) moves no tap by more than 0.026 LSB, and the sampler's plates
   take VREFN at the pin (doc/sampler.rst).
-- The ring core is drawn by a Magic script (`layout/ring_core.tcl`, `make core`): eight identical
-  cells in one row, placed in the folded order 1, 8, 2, 7, 3, 6, 4, 5 so that every link has the
-  same length, with dummies at both ends (doc/ring_core_layout.rst). The converter's benches
-  simulate it from its capacitance-only extraction. A compact drawing (two rows of four cells,
-  9.4 fF of wiring a phase against 23.5 fF) passed DRC and LVS but is not landed, because its
-  faster ring takes CI too near its time limit (doc/simulation.rst).
+- The ring core is drawn by a Magic script (`layout/ring_core.tcl`, `make core`) that paints
+  multi-finger devices sharing diffusion: two rows of four cells back to back (1 to 4 above, 8 to
+  5 below), so every main link is one place long, with shielded phase tracks, identical exits and
+  dummies at the row ends, in 1596 um2 with 9.36 fF of wiring a phase (doc/ring_core_layout.rst).
+  The converter's benches simulate it from its capacitance-only extraction.
 
 Loop break. The specification names transmission gates for breaking the loop in reset. The ring
 opens it with series enable devices inside every inverter instead, tied on except across the break.
