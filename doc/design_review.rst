@@ -300,10 +300,13 @@ so.
      - The second counter flop, clocked from the first flop's dynamic node, missed every third
        edge at 1.3 GHz at ff, -40 C.
      - serious
-     - Open. Static toggle flops clocked from restored outputs counted right at 1.8 GHz at ff,
-       -40 C (``readout_count`` deck), but are not landed, as L5 (doc/failures/counter_full_speed.rst).
-       The landed ring keeps its first sizes and stays under about 1 GHz there.
-     - ``alignment_cold`` in CI on the drawn core (pending).
+     - Every flop after the first is clocked from a restored output, a second inverter after the
+       one that drives the logic (two MOSFETs a flop). Static toggle flops, which counted right at
+       1.8 GHz at ff, -40 C, are not landed, as L5 (doc/failures/counter_full_speed.rst). The
+       compact core's fastest ring is 0.83 GHz there (ff, -40 C, top).
+     - ``readout_count`` deck at ff, -40 C: 0 count errors at 0.2, 1.0 and 1.3 GHz (4 before);
+       ``alignment_cold`` in CI on the compact core (0 in the bench run before landing, 2 with
+       the flops clocked from the dynamic node).
    * - L7
      - The step rule on whole raw codes allowed only 10 to 20 ps on a full-speed ring, which no CI
        could hold.

@@ -154,8 +154,10 @@ toggle flops.
   release. The clear is high only while the ring is in reset.
 - The toggle flop is the nine-transistor TSPC flip-flop with its data input taken from its own
   inverting output, an NMOS that clears the precharged node, two weak keepers on that node (see
-  ``doc/failures/toggle_flop_keepers.rst``) and an inverter that drives the logic. Each flop clocks
-  the next from its inverting output.
+  ``doc/failures/toggle_flop_keepers.rst``) and an inverter that drives the logic. A second
+  inverter after that one makes a restored inverting output, which clocks the next flop, so the
+  dynamic node of a flop carries only its own gates (design review L6,
+  ``doc/failures/counter_full_speed.rst``).
 
 Device counts (MOSFETs):
 
@@ -163,8 +165,8 @@ Device counts (MOSFETs):
 Block                                  first cut  now
 =====================================  =========  =====
 clock shifter                          15         11
-flip-flop                              19         14
-ripple_counter (2 shifters, 14 flops)  296        221
+flip-flop                              19         16
+ripple_counter (2 shifters, 14 flops)  296        249
 clock_driver                           126        144
 =====================================  =========  =====
 
@@ -193,6 +195,12 @@ At ss the lean counters are right at 0.2 and 1.0 GHz but read 101 and 99 instead
 range (``alignment`` bench), so this case lies beyond the ring, but the deck judges it and it is not
 met (see ``doc/failures/counter_speed_ss.rst``). The first cut, in the same deck at ff, counted
 without error at 176.0, 390.6 and 464.9 uA.
+
+At ff with the die at -40 C (``signoff sim benches/blocks/readout.toml readout_count --corner ff
+--at temp=-40``), the flops clocked from the dynamic node read 4 counts wrong over the three
+frequencies, and with the restored output 0, at 168, 296 and 343 uA, with terminal_max_v
+2.237 V against 2.224 V. The fastest ring of the compact core there is 0.83 GHz (a period of
+1.21 ns at the top, ``alignment`` bench), so 1.3 GHz is 1.56 times it.
 terminal_max_v is the largest excursion of any internal node of both shifters and of the first,
 second and last flop of each bank beyond a rail, which bounds every terminal pair from above. The
 counters do not meet the 1.95 V terminal limit at ff, and neither did the first cut (see
