@@ -301,14 +301,36 @@ and reaches only 0.55 GHz there, so in a ``signoff sim`` run on the extracted co
 (0 decode errors at both ends, gate skew 0.22 steps). It will fail again once the core reaches
 1.3 GHz unless the flops are mended.
 
+On the compact core
+-------------------
+
+The runs above used the schematic ring core. ``benches/crossed.toml`` now loads every bench that
+carries the ring core with the drawn core (capacitance-only extraction). Two runs were made on the
+compact drawing (not landed, doc/ring_core_layout.rst, section Compact drawing) in a working copy,
+outside ``make crossed``:
+
+- ``ring_sweep`` at ss_hot and ff_cold (the table in doc/ring_core.rst). No step is out of order.
+  At ss_hot the slope near the top of the range is 0.78 to 0.88 GHz/V, about 12 to 13 raw codes a
+  segment against 16, which stays on the pending list (``segment_codes_hot``). At ff_cold the ring
+  runs at 0.80 GHz at 1.05 V.
+- ``alignment`` at ff with the die at -40 C (the project row ``alignment_cold``, through
+  ``signoff sim signoff/elkvco.toml alignment --corner ff --at temp=-40``): with the flops clocked
+  from their dynamic node it gave 2 decode errors at the top of the range, where the compact core's
+  ring runs with a period of 1.21 ns. The flops now clock the next stage from a restored output
+  (doc/failures/counter_full_speed.rst), and the same run gave 0 at both ends, gate skew 0.34
+  steps. The row runs in CI.
+
+``make crossed`` as a whole and the convert bench at ss_hot have not been run on either drawing.
+
 Not run
 -------
 
 - The whole-converter benches (``convert``, ``step``, ``power``, ``terminals``) did not run at any
   crossing. elkvco/bench.py chooses the simulator step (``STEP_PS``) and the tap switch's start
   boost (``TAP_BOOST``) by corner name and raises on any other. To run them, each of the five names
-  needs an entry in both tables: 20 ps for the ss crossings and 10 ps for the ff ones, and the boosts
-  of the ``input_boost`` table above. Keying ``STEP_PS`` by ``SIGNOFF_PROCESS`` would do for the
+  needs an entry in both tables, with a step checked by ``make convergence`` at that crossing
+  (the locked corners take 80 ps at ss and 20 ps at ff), and the boosts of the ``input_boost``
+  table above. Keying ``STEP_PS`` by ``SIGNOFF_PROCESS`` would do for the
   step, but the boosts differ from those of the locked corners by up to 0.3 V. The steps were
   chosen by the convergence check at tt, ss and ff alone.
 - Without ``terminals`` the 1.95 V limit is checked at the crossings only on the counter nodes that

@@ -1,76 +1,68 @@
 Ring core layout
 ================
 
-The ring core is drawn by ``layout/ring_core.tcl``, a Magic script that paints every transistor
-itself from a table of strips, so that devices of one net share diffusion, and wires them with
-local interconnect and metal1 to metal4 on a fixed plan. ``make core`` runs it in
-``build/layout`` and writes ``ring_core.mag`` (with one generated cell, the degeneration resistor)
-and ``ring_core.gds``. The analog configuration ``signoff/elkvco_ring.toml`` signs off the drawn
-core with capacitance-only extraction, and its one row (``ring_start``) runs the ``ring`` bench on
-the extracted core.
+The ring core is drawn by ``layout/ring_core.tcl``, a Magic script that places the kit's
+generated devices from a per-device table and wires them with metal1 to metal3. ``make core``
+runs it in ``build/layout`` and writes ``ring_core.mag`` (with one generated cell for each device
+size) and ``ring_core.gds``. The analog configuration ``signoff/elkvco_ring.toml`` signs off the
+drawn core with capacitance-only extraction, and its one row (``ring_start``) runs the ``ring``
+bench on the extracted core.
 
 .. image:: ring_core_layout.png
 
-The picture is ``python3 layout/ring_core_png.py build/layout/ring_core.gds
-doc/ring_core_layout.png`` after ``make core``.
-
-The core is 49.06 um by 32.26 um (1596 um2 by the sign-off figure ``ring_core.area_um2``).
+The core is 147.34 um by 51.60 um (7603 um2).
 
 Floorplan
 ---------
 
-The eight delay cells stand in two rows of four, back to back. Cells 1 to 4 run from left to right
-in the upper row (row a) and cells 8 to 5 in the lower row (row b), which is row a mirrored about
-the middle line, so cell k faces cell 9-k. The ring runs right along row a, down at the right end,
-left along row b and up at the left end.
+The eight delay cells stand in one row between a PMOS row on top and an NMOS row at the bottom,
+with a routing channel between the two rows.
 
-Each row has, from the middle outwards:
+- Each device is a single finger with its own guard ring, placed in a column. Neighbouring rings
+  share their side, so the columns sit on a 1.58 um pitch (1.61 um for the tail fingers). PMOS
+  devices are aligned at the channel side and NMOS devices likewise, so every gate pad and every
+  stripe jumper of a row lies at one height.
+- The guard rings carry their contacts on the outer side only. Their metal1 joins a fill that
+  runs up to the vdd rail (PMOS) or down to the vss rail (NMOS), so the wells and the substrate
+  are tied inside every column, and vss is the only ground.
+- Two stripes of one net that meet at a shared ring are joined by a metal1 jumper. Every other
+  terminal leaves its row on a metal2 vertical, phases into the channel, static gates to tracks
+  over their own row, and ``vt`` down to a metal3 bus that runs over the vss rail. An inner node
+  that reaches a third device would be joined by a metal3 strap inside its row.
+- The tail (eight fingers of 4.25/0.18 um), its res_high_po, the reset diode M2 and the switches
+  M3 to M5 form a short block at the right end of the row, on the same rails. The tail fingers
+  alternate ``vt`` and ``vs``, so every ``vt`` stripe drops straight onto the bus.
 
-- a band of vt local interconnect under a metal1 rail, shared by both rows, with the substrate tap
-  (vss) between the bands of the two rows;
-- the NMOS strip of each cell, with the poly bars of its enable gates on the rail side;
-- the channel, where the phases run on metal2 tracks with vss shields between them;
-- the PMOS strip of each cell, with its poly bars on the outer side;
-- the well tap under the vdd rail at the outer edge.
+A stage is 15.01 um wide. Its PMOS row holds M1, M2, M6, M5, M18, M14, M15, M11 and M10, and its
+NMOS row M4, M3, M7, M8, M9, M17, M16, M12 and M13. Half a column of space follows M18 in the PMOS
+row and precedes M9 in the NMOS row, so that the exits of ``e`` (M18) and ``o`` (M9) never share
+a column. The inputs of each inverter sit in one column (M2 over M3, M6 over M7, M15 over M16,
+M11 over M12), so each input is one straight vertical from the PMOS gate to the NMOS gate through
+its track.
 
-A cell is 10.12 um wide. Its PMOS strip holds M5, M1, M2, M6, then M15, M11, M10, M14 and the
-reset switch M18, and its NMOS strip the reset switch M9, then M8, M4, M3, M7, then M16, M12, M13,
-M17. The enables stand outside, M1 and M10 in three fingers of 7.2 um, M5 and M14 in three of 6 um,
-M4 and M13 in three of 1.8 um, and M8 and M17 in three of 1.5 um. The inputs of both inverters
-stand together in the middle of the cell, one finger each (2.7 and 2.25 um PMOS, 0.9 and 0.75 um
-NMOS), so the pins of a cell lie within about 3 um.
-Each input stands over its NMOS partner, and its gate runs across the channel as one poly line.
-The outputs o and e join their PMOS and NMOS contacts on a metal1 column between the two inputs
-of their inverter. Enable gates and the reset switches tie to metal3 lines over the PMOS strips (vss, rst, rstb)
-and in the middle (rstb, rst, vdd).
+Matching
+--------
 
-The tail (T1, four fingers of 8.5 um at 0.18 um), its degeneration, the diode T2 and the switches
-T3 to T5 (M1 to M5 of the schematic) form a block about 4 um wide right of the rows. The tail
-stands across the middle line with its vt contacts under the vt rail, T3 shares its vt contact,
-and the degeneration (3 um long) lies below the tail. The PMOS devices T2 to T5 sit in row a's
-well and take their gates from below. A dummy strip (two fingers, every terminal on the rail) stands
-at both ends of each row.
+- The cells are placed folded, in the order 1, 8, 2, 7, 3, 6, 4, 5. Every main link then spans one
+  or two places and every feed-forward link at most four, and the return link is no longer than
+  the others.
+- Every stage is the same drawing, including the enable devices of cells 1 and 2, which differ
+  only in the track that their gates reach.
+- Every phase track is drawn 68.5 um long, the length of the longest link, so every phase carries
+  the same metal3 whatever its span. The extra length runs on beyond the last via.
+- Each phase track lies between two phases that switch the same way one step earlier and one step
+  later (ph3, ph5 ... ph15, ph2, then ph4, ph6 ... ph16, ph1). No complementary pair runs side by
+  side.
+- A dummy column (a copy of the outer 21.6 um PMOS and 5.4 um NMOS, every terminal on its rail)
+  stands at each end of the row, so the two outer stages have the same neighbours as the inner
+  ones.
 
-Channel and links
------------------
-
-- Every phase has three pins in the channel: its output column in its own cell and the gates of
-  the next cell's main input and of the feed-forward input two cells on. A gate pin is a poly
-  contact with a 0.4 um local-interconnect step outwards to its via, and an output pin is a via
-  on the output column. Every pin is drawn alike.
-- Tracks are 0.14 um of metal2 on a 0.8 um pitch, with a 0.14 um vss shield between every two
-  levels and outside the first and last. Tracks of different phases share a level where they do
-  not overlap. The levels are chosen from the left for the fewest levels.
-- The phases that change rows (ph5 to ph8 at the right end, ph13 to ph16 at the left end) cross on
-  metal4 links 1.7 um apart, with vss shields between them. Their slots are ordered for the least
-  metal2, and the levels of each row are ordered so that the longest phase is shortest, which
-  puts the links near the middle.
-- Every phase is then padded to within 1.2 um of the longest (``length_slack``), counting a um
-  of link as 1.05 um of track. The padding lengthens the track where its level has room. A phase
-  without room takes a wider track instead. The slack lowers the average and leaves the linked
-  phases the heaviest.
-- Every phase has the same exit: a via2 and a 0.5 um metal3 pad on its output pin, which carries
-  its label. The fine quantizer and the counters take all phases from these pads.
+The order of the tracks has two exceptions, both at the launch. Cell 2 reads its feed-forward
+inputs across the break, so at release its outputs sit near their crossing while its inputs
+fight. A track of the launching pair (ph1, ph2) beside ph3 or ph4 kicks cell 2 across before ph1
+has crossed. The order is therefore cut at ph2 and ph4, with a track on vss at the cut, and ph1
+runs on top, beside ph16 only. The four end tracks (ph3, ph2, ph4 and ph1) have one phase
+neighbour instead of two.
 
 Ports
 -----
@@ -78,102 +70,82 @@ Ports
 =============  =======  =================================================================
 Port           Layer    Place
 =============  =======  =================================================================
-vdd            metal1   rails at the top and bottom edges, joined on metal4 at the left edge
-vss            metal1   column at the left edge, joined to the middle tap and every shield
-ph1 to ph16    metal3   exit pad on the output pin of each phase
-rst, rstb      metal3   lines over the PMOS strips and in the middle, joined at the left edge
-vg             metal1   gate bar contact of the tail, below the tail
+vdd            metal1   rail along the top
+vss            metal1   rail along the bottom
+ph1 to ph16    metal3   channel tracks, labelled at their left ends
+rst, rstb      metal3   tracks over the PMOS row, joined at the left end to their copies
+                        over the NMOS row
+vg             metal3   track in the channel over the tail block
 =============  =======  =================================================================
 
-Changing the sizes
+Changing the stage
 ------------------
 
-Every width of the stage and the tail is in the table ``width`` at the top of the
-script. The finger count of a device is the fewest fingers no taller than the limit of its kind
-(``finger_limit``) whose width lies on the 5 nm grid, so a new width redraws the strips, the
-channel and the links without other edits. To add a device, add its row to ``stage_p`` or
-``stage_n``. A device shares the contact of its neighbour when one of its nets meets the
-neighbour's, and starts a new island otherwise. Nets that are not ports of the delay cell join on
-metal1 straps inside the strip, at levels found by the script. The script stops with a message
-when two inputs do not stand over each other, when a strap finds no level, or when a bar contact
-finds no place.
+The stage is the table ``stage_devices`` at the top of the script, one row per device (row,
+name, model, w, l, left stripe, right stripe, gate), read from left to right for each row. To
+add a device:
 
-The strips set both the width and the height of the core. Added devices widen the cell when they
-go along a strip. A copy of the script with the four NMOS inputs and the tail at 1.5 times their
-width (1.35, 1.125 and 51 um, with schematics to match) passed DRC and LVS at 1643 um2 and 9.45 fF
-a phase, which shows that a resize needs no other edit.
+1. Add its row where it belongs in the PMOS or NMOS list. Nets that are ports of ``delay_cell``
+   take the ring net from ``ring_cells``, and any other name is an inner node of the cell.
+2. Add a ``gap`` row of the device's column width (1.58 um at L 0.15 um, l + 1.43 um in general,
+   1.68 um for a turned device) at the same place in the other row, so both rows stay equally
+   wide. The script stops if they are not.
+3. Place it so that each stripe faces a stripe of the same net, a stripe that leaves the row
+   (a phase, ``vt``) or a gap. A long device can be listed in ``rotated``.
+4. Run ``make core`` and ``signoff extract signoff/elkvco_ring.toml ring_core``.
+
+The script stops with a message when two stripes of different nets meet, when two verticals
+would touch, or when two tracks at one height overlap.
+
+The stack clamps of the break-link fix (doc/failures/break_link_overshoot.rst) were drawn this
+way and passed DRC and LVS. M9's stripes become ``vt o``, with M20 after it and M19 after
+M13, both turned (``set rotated {M19 M20}``), M18 at 1 um, and PMOS gaps of 2.47 um after M18 and
+1.68 um after M10:
+
+::
+
+    n M20 nfet_01v8     0.42 2    ef_n vt   rst
+    n M19 nfet_01v8     0.42 2    em_n vt   rst
+
+The stage is then 18.37 um wide and each phase carries about 2 fF more. The clamps broke the
+ring's start and were taken out of the delay cell again, so the drawn core has none.
 
 Verification
 ------------
 
-The figures below come from ``signoff run signoff/elkvco_ring.toml --only drc,lvs,pex,faults`` and
-``signoff extract signoff/elkvco_ring.toml ring_core`` on the drawn core.
+The figures below come from ``signoff run signoff/elkvco_ring.toml -j 2``, started at 10:24 UTC
+on 2026-12-20 (``build/signoff/elkvco_ring/report.json``).
 
 ==========================  =====================================================================
 Check                       Result
 ==========================  =====================================================================
 DRC                         no error in the kit's KLayout deck or in Magic's full rules
-LVS                         matches the schematic
-Extraction                  492 fF of wiring capacitance in all (``ring_core.wiring_fF``)
-Area                        1596 um2 (budget 1600)
-Planted fault               ``layout_feedforward_swap`` caught by LVS in a patched copy
+LVS                         matches the schematic (157 devices, the 4 dummies dropped)
+Extraction                  1131 fF of wiring capacitance in all (``ring_core.wiring_fF``)
+Area                        7603 um2
+Planted fault               ``layout_feedforward_swap`` caught by LVS
+``ring_start``              0 at tt, ss and ff
 ==========================  =====================================================================
 
-The wiring of each phase is the sum of the capacitor lines of ``build/extracted/ring_core.spice``
-that name it, and its coupling the sum of those whose other net is another phase. The vt node
-carries 55 fF.
+The ``ring`` bench simulates the extracted core with the schematics of the fine quantizer and
+the counters as loads. Those two have no layout yet, so signoff reports the row as met on the
+schematic and fails it until they are drawn.
 
-========  ==============  ==============
-Phase     Wiring (fF)     Coupling (fF)
-========  ==============  ==============
-ph1       9.14            1.53
-ph2       9.07            1.52
-ph3       9.09            1.54
-ph4       9.03            1.46
-ph5       9.85            1.49
-ph6       9.49            1.50
-ph7       9.58            1.58
-ph8       9.55            1.57
-ph9       9.16            1.56
-ph10      9.12            1.48
-ph11      9.01            1.48
-ph12      9.04            1.53
-ph13      9.59            1.60
-ph14      9.68            1.57
-ph15      9.70            1.55
-ph16      9.60            1.45
-========  ==============  ==============
+=======  =================  =================  ============================
+Corner   Steps (0.65,       Mode errors        Step spread (0.65, 0.86,
+         0.86, 1.07 V)                         1.07 V)
+=======  =================  =================  ============================
+tt       144, 376, 593      0, 0, 0            30.3, 26.7, 25.6%
+ss       43, 239, 443       0, 0, 0            66.2, 37.3, 25.9%
+ff       303, 550, 767      0, 0, 0            27.9, 26.8, 26.4%
+=======  =================  =================  ============================
 
-The phases carry 9.36 fF on average (budget 8 fF), lie within 0.84 fF of each other (budget
-1 fF) and couple at most 1.60 fF to other phases (budget 1 fF). The first drawn core carried
-23.5 fF, 12 to 17 fF of it to other phases. The linked phases (ph5 to ph8 and ph13 to ph16) are
-the heaviest.
+The steps are counted in the 80 ns window after release, so 1280 steps are 1 GHz.
 
-The ``ring`` bench on the extracted core made 226, 573 and 894 phase steps in the 80 ns window
-at tt with the tail gate at 0.65, 0.86 and 1.07 V (0.177, 0.448 and 0.698 GHz), with no step out of
-order, against 144, 376 and 593 on the first drawing (section First drawing) and 354, 888 and 1368
-on the schematic core (``signoff sim signoff/elkvco_ring.toml ring --corner tt``, run on this
-drawing before it was landed). The core runs at about 0.65 of its schematic's speed. The ring
-bench at every corner runs in CI, and the README gives its figures with the run.
+Wire load and speed
+-------------------
 
-Resized stage
--------------
-
-A stage resized for the segments at ss (input NMOS and NMOS enables twice as wide, a tail of
-68 um with a 1 um degeneration, and a two-inverter delay of the reset for the feed-forward enables
-of cell 2) was drawn with this script at 1584 um2 and 9.18 fF a phase, DRC clean and matching its
-schematic. It launched out of order at the top of the range on the drawn core, so it is not the
-landed design (Resized drawn ring core launching cell 3 before cell 2).
-
-First drawing
--------------
-
-The first drawing of the core (this script before commit 52375af, "Ring core drawn compact: two
-rows of four cells back to back, multi-finger devices, shielded phase tracks") placed the kit's
-generated devices, each a single finger in its own guard ring, in one row of eight cells in the
-folded order 1, 8, 2, 7, 3, 6, 4, 5, at 147.34 by 51.60 um (7603 um2). It passed DRC and LVS,
-and the ``ring`` bench at tt, ss and ff gave no step out of order, but it was much slower than
-the schematic. Each phase carries 21.4 to 24.7 fF of
+The drawn core is much slower than the schematic. Each phase carries 21.4 to 24.7 fF of
 extracted wiring (mean 23.5 fF), of which 12 to 17 fF couples to other phases, and ``vt`` carries
 122 fF. The schematic's estimate was 2 fF for each phase.
 
@@ -204,6 +176,28 @@ rows of four cells facing a shared channel, with the links equalized there.
 Not done
 --------
 
-- The wiring (9.36 fF) and coupling (1.60 fF) budgets are not met (Redrawn ring core above its
-  wiring and coupling budgets).
 - No resistance extraction (``parasitics = "c"``), no antenna or density check.
+- The main configuration (``signoff/elkvco.toml``) still simulates the schematic core.
+
+Compact drawing
+---------------
+
+A compact drawing of the same core was made with a rewritten script (two rows of four cells back
+to back, multi-finger devices sharing diffusion, shielded metal2 phase tracks and metal4 links
+between the rows). It passed DRC and LVS at 49.06 by 32.26 um (1596 um2), with 9.36 fF of
+wiring a phase on average (9.01 to 9.85 fF) and 1.45 to 1.60 fF of it coupling to other phases,
+against 23.5 fF here, and the ``ring`` bench at tt gave 207, 526 and 822 steps with no step out of
+order (0.162, 0.411 and 0.642 GHz at 0.65, 0.86 and 1.07 V). It is not the landed core.
+
+The simulator step was then chosen for it on continuous counts at every corner (doc/simulation.rst,
+section Largest step): 80 ps stands at tt and ss, but ff needs 20 ps. The ring's frequency on it
+against the tail gate at five corners is in doc/ring_core.rst. With the first readout it holds 18.2
+to 21.7 raw codes a segment at tt and ff and 12.0 at the bottom at ss. It was landed with those
+steps (commit 1fd536d, "Compact ring core landed with the step chosen on continuous counts"), and a
+clean CI run started on it was on course for about 130 minutes, because at the same accuracy a
+conversion cost about twice as much CPU as on this drawing (284 to 352 s at ff). It was taken out
+again before that run ended. The script stands in the project history as commits 52375af ("Ring
+core drawn compact: two rows of four cells back to back, multi-finger devices, shielded phase
+tracks") and 1fd536d, with its notes in doc/failures/ring_core_wire_budget.rst and
+doc/failures/ring_core_resized_launch.rst. The cost of a conversion of a ring at full speed has to
+come down by other levers than the step (doc/simulation.rst, section Cost) before it can return.

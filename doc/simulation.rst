@@ -99,8 +99,8 @@ and the CPU a conversion. A candidate stands where, in every segment, the midpoi
 0.1 LSB, the length by at most 2% and the spread by at most 2 points. A subset runs with
 ``--segments`` and ``--candidates``.
 
-The runs below were made on the compact drawn core, the landed one, in a working copy before it was
-landed: ``benches/convergence.py`` as a command bench at each corner, three simulations at a time
+The runs below were made on the compact drawing of the ring core, which is not landed
+(doc/ring_core_layout.rst, section Compact drawing), in a working copy: ``benches/convergence.py`` as a command bench at each corner, three simulations at a time
 for each corner and the three corners at once, so up to 17 simulations shared the eight cores and
 the CPU figures carry that load. tt and ss ran ``--candidates 60 80``. At ff the run with
 ``--candidates 40 60 80`` was stopped once 40 ps had failed, and the 20 and 30 ps candidates were
@@ -133,24 +133,31 @@ ff       30 ps  0.078     2.45      0.86      131 s        no
 ff       40 ps  0.069     2.93      1.09      196 s        no
 =======  =====  ========  ========  ========  ===========  ======
 
-The 5 ps references cost 861 s (tt), 627 s (ss) and 923 s (ff) a conversion. We use 80 ps at tt
-and ss and 20 ps at ff (``bench.STEP_PS``). The moves do not fall steadily with the step (at tt
+The 5 ps references cost 861 s (tt), 627 s (ss) and 923 s (ff) a conversion. On the compact
+drawing 80 ps stands at tt and ss and 20 ps at ff. The moves do not fall steadily with the step (at tt
 the middle segment moved 1.54% at 60 ps and 0.11% at 80 ps), so the length carries about 1.5% of
 scatter from run to run. At ff 30 and 40 ps shortened the middle and top segments by 2 to 3%, all
 the same way, which is a slower ring at the larger step, and both are refused. At ff the cost
 hardly follows the step, because the ring is fast enough that the truncation error sets most time
-points. The segment lengths above already show the landed core's segments: 12.0 codes at the
-bottom at ss, and 17.3 to 21.7 everywhere else.
+points. The segment lengths above show the compact drawing's segments: 12.0 codes at the bottom
+at ss, and 17.3 to 21.7 everywhere else.
+
+With those steps the compact drawing was landed and a clean ``.ci/run`` started (commit a4bf7c6,
+"Counter flops clock the next stage from a restored output: alignment at ff, -40 C holds on the
+compact core"). Under CI load a conversion cost 133 to 209 s at tt and 103 to 190 s at ss at
+80 ps, and 284 to 352 s at ff at 20 ps, about twice the first drawing's cost at the steps below.
+48 conversions had finished after 27 minutes, on course for about 130 minutes, past the 120
+minutes after which a run does not land, so the run was stopped and the first drawing kept.
 
 The ``terminals`` bench keeps 10 ps, because its figure is a peak voltage on a switch edge and not
 a code. The ``alignment`` bench keeps 20 ps at every corner, because its skew figure times the
 latch decisions against the counter gate.
 
-Before the compact core was landed, the steps were 40 ps at tt and ss and 30 ps at ff, chosen on
-the first drawn core by an earlier rule under which no raw code of midpoints 0, 16 and 31 could
-move by more than one from a 5 ps run. On that core the continuous check was run for the top
-segment at tt only, where 40 ps stood (0.021 LSB, 1.03%, 1.11 points) while every raw code moved
-by two. On the schematic core, faster still, the earlier rule allowed only 20 ps at tt and ss and
+The landed first drawing keeps 40 ps at tt and ss and 30 ps at ff (``bench.STEP_PS``), chosen by
+an earlier rule under which no raw code of midpoints 0, 16 and 31 could move by more than one from
+a 5 ps run. On that core the continuous check was run for the top segment at tt only, where 40 ps
+stood (0.021 LSB, 1.03%, 1.11 points) while every raw code moved by two; its other segments and
+corners have not been run under the continuous rule. On the schematic core, faster still, the earlier rule allowed only 20 ps at tt and ss and
 10 ps at ff, and bypass (``.options bypass=1``) moved codes by two or more at every corner. The step
 must be checked again whenever the ring core's layout changes its speed.
 
@@ -185,18 +192,21 @@ toggle flops in the counters, 404 devices against 221) raised a conversion to 13
 the ``power`` bench. A clean ``.ci/run`` with it converted 105 of about 230 conversions in its
 first 58 minutes, at 190 to 250 s a conversion, and was stopped because it was on course for about
 125 minutes. The compact ring core alone, with the first readout, still cost 119, 141 and 163 s
-at the bottom, middle and top at tt in the ``power`` bench, about 115 minutes of CI. Neither is
-landed (doc/failures/counter_sense_stage.rst and Ring core layout, section Compact drawing), and
-the cost of a conversion must come down before they can be. The lever is a larger step chosen on
-continuous counts at every corner (above), since the cost follows the ring's speed.
+at the bottom, middle and top at tt in the ``power`` bench. Neither is landed
+(doc/failures/counter_sense_stage.rst and Ring core layout, section Compact drawing). The larger
+step that the continuous check allows on the compact drawing (80 ps at tt and ss) did not pay for
+it, because its fast ring keeps the truncation error in charge of most time points, and ff needs
+20 ps: the clean CI run started on it was on course for about 130 minutes (section Largest step).
+The cost follows the number of ring transitions in the window, so a ring at full speed costs
+about twice as much a conversion whatever the largest step.
 
 The levers left, each to be taken only once the convergence check above passes with it at the
 bottom, middle and top of every corner:
 
-- A larger step at tt and ss. At the top of tt, 40 ps moved the calibrated midpoint by a fifth of
-  the tolerance, and the points fall about as the step grows.
 - ``.options bypass=1``, which skips devices whose terminals have not moved, most of all the idle
   tap switches. It saved 25% on the first cut, and moved a raw code by two there, which the
   continuous check may or may not allow.
 - Fewer devices in the tap switch (eight MOSFETs each, 32 of them idle in every conversion).
 - Fewer rejected time points (10% of them here), through ``xtrtol``.
+- Looser truncation control (``trtol``) with the largest step held, since on a fast ring the
+  truncation error, not the largest step, sets most time points.

@@ -199,7 +199,7 @@ without error at 176.0, 390.6 and 464.9 uA.
 At ff with the die at -40 C (``signoff sim benches/blocks/readout.toml readout_count --corner ff
 --at temp=-40``), the flops clocked from the dynamic node read 4 counts wrong over the three
 frequencies, and with the restored output 0, at 168, 296 and 343 uA, with terminal_max_v
-2.237 V against 2.224 V. The fastest ring of the compact core there is 0.83 GHz (a period of
+2.237 V against 2.224 V. The fastest ring of the compact drawing (not landed) there is 0.83 GHz (a period of
 1.21 ns at the top, ``alignment`` bench), so 1.3 GHz is 1.56 times it.
 terminal_max_v is the largest excursion of any internal node of both shifters and of the first,
 second and last flop of each bank beyond a rail, which bounds every terminal pair from above. The

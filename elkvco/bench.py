@@ -22,9 +22,9 @@ TRACK_NS = 18
 RAW_BITS = 11
 
 # LARGEST SIMULATOR STEP
-# The largest candidate that the convergence check on continuous counts allows at the bottom, middle
-# and top of each corner, on the compact drawn core (doc/simulation.rst, section Largest step).
-STEP_PS = {"tt": 80, "ss": 80, "ff": 20}
+# Chosen under the earlier rule, every raw code of the convergence check within one code of a 5 ps
+# run; the check on continuous counts (doc/simulation.rst) has not been run at every corner.
+STEP_PS = {"tt": 40, "ss": 40, "ff": 30}
 
 # SAMPLER TRANSFER
 # Hold node at the end of a count, with 0.75, 1.05 and 1.35 V held. The previous conversion leaves

@@ -38,9 +38,9 @@ of the whole converter cost about half as much CPU again (135 to 168 s at tt in 
 against about 100 s without it), and a clean CI run was on course for about 125 minutes, past the
 120 minutes after which a run does not land.
 
-Once the compact ring core was landed, the ``alignment`` bench at ff with the die at -40 C gave two
-decode errors at the top of the range (ring period 1.21 ns), where the first drawing's slower ring
-had given none. The landed TSPC flop therefore takes the smaller step of the two above: its
+On the compact drawing of the ring core (not landed), the ``alignment`` bench at ff with the die at
+-40 C gave two decode errors at the top of the range (ring period 1.21 ns), where the first
+drawing's slower ring had given none. The landed TSPC flop therefore takes the smaller step of the two above: its
 inverting output is now a second inverter after the one that drives the logic, and the dynamic
 node carries only the flop's own gates. That is two MOSFETs a flop. In the ``readout_count`` deck
 at ff, -40 C the counts are right at 0.2, 1.0 and 1.3 GHz (4 wrong before), and the largest

@@ -50,7 +50,8 @@ compact drawing at tt, ss and ff. A launch that holds with the resized stage nee
 pull-down stack ready at release, for example a precharge of its stack node to ``vt`` that does
 not also free cell 2's feed-forward early.
 
-Landed
-------
-The compact drawing with the first sizes is the landed core (Ring core layout); the resized stage
-is not.
+Not landed
+----------
+The compact drawing is not the landed core, because its faster ring took a clean CI run toward
+its time limit (Ring core layout, section Compact drawing).
+

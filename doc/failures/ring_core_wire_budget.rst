@@ -74,8 +74,8 @@ The core is drawn at 9.18 fF and 1.72 fF. The track alone, two cells long and sh
 example inputs that cross on metal1, which needs wider output contacts and a wider cell), a
 narrower cell, or links that do not cross the NMOS strips.
 
-Landed
-------
-The compact drawing (first sizes, 9.36 fF and 1.60 fF) is the landed core since the simulator step
-was chosen on continuous counts at every corner (doc/simulation.rst, section Largest step). Both
-budgets stay missed and on the pending list.
+Not landed
+----------
+The compact drawing is not the landed core, because its faster ring took a clean CI run toward
+its time limit (Ring core layout, section Compact drawing).
+

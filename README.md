@@ -34,6 +34,8 @@ input with no memory of the sample before. The converter calibrates itself at st
 - The ring core has LVT pull-downs, a wide and short LVT tail with light res_high_po degeneration,
   and a switched diode-connected PMOS that holds the reset tail level within tens of mV of the
   running one (doc/ring_core.rst).
+- The counters are 7-bit ripple counters of TSPC toggle flops, each flop after the first clocked
+  from a restored output so that the dynamic node carries only its own flop (doc/timing.rst).
 - The counters are gated off by a transistor-level replica of the fine quantizer's latch on the
   same PHIBUF net, whose decision pulls the gate down through a 2 um LVT device and which the
   capture sets again while the ring is in reset (doc/timing.rst).
@@ -41,11 +43,14 @@ input with no memory of the sample before. The converter calibrates itself at st
   them only while calibrating, and the benches drive both pins through 0.25 Ohm. Inside the IP the
   string's power switch (10,800 um) moves no tap by more than 0.026 LSB, and the sampler's plates
   take VREFN at the pin (doc/sampler.rst).
-- The ring core is drawn by a Magic script (`layout/ring_core.tcl`, `make core`) that paints
-  multi-finger devices sharing diffusion: two rows of four cells back to back (1 to 4 above, 8 to
-  5 below), so every main link is one place long, with shielded phase tracks, identical exits and
-  dummies at the row ends, in 1596 um2 with 9.36 fF of wiring a phase (doc/ring_core_layout.rst).
-  The converter's benches simulate it from its capacitance-only extraction.
+- The ring core is drawn by a Magic script (`layout/ring_core.tcl`, `make core`): eight identical
+  cells in one row, placed in the folded order 1, 8, 2, 7, 3, 6, 4, 5 so that every link has the
+  same length, with dummies at both ends (doc/ring_core_layout.rst). The converter's benches
+  simulate it from its capacitance-only extraction. A compact drawing (two rows of four cells,
+  9.4 fF of wiring a phase against 23.5 fF, 1596 um2) passed DRC and LVS and meets 16 raw codes a
+  segment at tt and ff, but is not landed: its faster ring needs 20 ps at ff and about twice the
+  CPU a conversion, and a clean CI run with it was on course for about 130 minutes, past the 120
+  after which a run does not land (doc/simulation.rst, doc/ring_core.rst).
 
 Loop break. The specification names transmission gates for breaking the loop in reset. The ring
 opens it with series enable devices inside every inverter instead, tied on except across the break.
