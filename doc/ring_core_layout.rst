@@ -177,7 +177,6 @@ Not done
 --------
 
 - No resistance extraction (``parasitics = "c"``), no antenna or density check.
-- The main configuration (``signoff/elkvco.toml``) still simulates the schematic core.
 
 Compact drawing
 ---------------
@@ -186,8 +185,9 @@ A compact drawing of the same core was made with a rewritten script (two rows of
 to back, multi-finger devices sharing diffusion, shielded metal2 phase tracks and metal4 links
 between the rows). It passed DRC and LVS at 49.06 by 32.26 um (1596 um2), with 9.36 fF of
 wiring a phase on average (9.01 to 9.85 fF) and 1.45 to 1.60 fF of it coupling to other phases,
-against 23.5 fF here, and the ``ring`` bench at tt gave 207, 526 and 822 steps with no step out of
-order (0.162, 0.411 and 0.642 GHz at 0.65, 0.86 and 1.07 V). It is not the landed core.
+against 23.5 fF here, and the ``ring`` bench at tt gave 207, 526 and 822 steps with the phase-sense
+readout and 226, 573 and 894 with the first readout, with no step out of order (0.162, 0.411 and
+0.642 GHz at 0.65, 0.86 and 1.07 V with the former). It is not the landed core.
 
 The simulator step was then chosen for it on continuous counts at every corner (doc/simulation.rst,
 section Largest step): 80 ps stands at tt and ss, but ff needs 20 ps. The ring's frequency on it

@@ -64,49 +64,40 @@ with 2 steps out of order against none. We keep the enable devices.
 The ring core is simulated from its drawn layout (capacitance-only extraction) in every bench of
 the converter. Every other block is its transistor-level schematic with estimated wire loads.
 
-The CI run named below is `.ci/run` on a clean clone of commit 0f6fdfe ("Largest step chosen on
-the drawn core, midpoints at every corner in CI, alignment period from the ph1 rises that fit"),
-with HOME empty. It ended SIGNOFF OPEN for both configurations, with every failing item on the
-pending list.
-
-The submitted revision keeps that ring core and readout and changes the benches and the reference
-feed: both reference pins are driven through 0.25 Ohm, the string's power switch is three times as
-wide, the floating nodes of each conversion are found from the netlist and the calibration bus
-starts where the previous conversion leaves it, and the ring bench runs its three inputs in a
-loop. A clean `.ci/run` of this revision (commit fe527ef, which differs from the submitted one by one
-refactor with identical outputs and by documents) was started but could not finish inside
-the working session. In its first 50 minutes it gave 0 steps out of order at tt, ss and ff in the
-ring bench of both configurations, SIGNOFF OPEN for the ring configuration, 0.922 mW at tt in the
-power bench, and a conversion cost 142 s at tt, 124 s at ss and 199 s at ff. Every other figure in
-the table below is from 0f6fdfe, and a whole run of this revision may differ from it. The six path-offset conversions at tt (reference pins through 0.25 Ohm,
-wider string switch, bus started from the previous conversion) gave -0.071 LSB at worst, against
--0.33 LSB in the table.
+The CI run named below is `.ci/run` on a clean clone of commit d834b85 ("First drawing of the ring
+core back in the converter: the compact drawing at its allowed steps put CI near 130 minutes; its
+step table and frequency sweep stay as records"), with HOME empty, started at 05:49 UTC on
+2026-12-21 on the eight cores of this machine. Later commits change documents only.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Power while converting, tt, worst of bottom, middle, top | at most 1.5 mW | 0.911 mW (top), 0.641 mW (middle), 0.400 mW (bottom) | CI run |
+| Power while converting, tt, worst of bottom, middle, top | at most 1.5 mW | 0.926 mW (top), 0.655 mW (middle), 0.407 mW (bottom) | CI run |
 | Conversions out of order, 33 taps and 32 midpoints | 0 | 0 at tt, ss and ff | CI run |
-| INL at the 32 midpoints after calibration | within 1.0 LSB | 0.923 LSB at tt, 0.667 at ss, 0.571 at ff | CI run |
+| INL at the 32 midpoints after calibration | within 1.0 LSB | 0.308 LSB at tt, 0.571 at ss, 0.571 at ff | CI run |
 | Fewest raw codes in a segment | at least 16 | 12 at tt, 7 at ss, 12 at ff (unmet) | CI run |
-| First conversion after a full-scale step | within 1 LSB | 0 LSB at tt, ss and ff | CI run |
+| First conversion after a full-scale step | within 1 LSB | 0.615 LSB at tt, 0 at ss and ff | CI run |
 | Ring start from reset, bottom, middle and top | 0 steps out of order | 0 at tt, ss and ff, in both configurations | CI run |
 | Decode errors over one ring period, both ends (project row) | 0 | 0 at tt, ss, ff and at ff with -40 C (project row alignment_cold) | CI run |
-| Terminal pairs, every device, ff (project row) | at most 1.95 V | 2.40 V (unmet) on a break-link stack node of ring cell 1, then 2.17 V on the counter outputs, 2.02 V in the quantizer latches, 2.01 V in clock_driver and 2.00 V in the sampler's track NOR | CI run |
-| Raw span, 0.75 to 1.35 V | | 417 raw codes at tt, 364 at ss, 435 at ff | CI run |
-| Path offset, VIN against taps 1, 16 and 31, from the held voltages | (design aim 0.25 LSB) | -0.33 LSB at tt, -0.30 at ss, -0.38 at ff | CI run |
-| Raw INL and DNL before calibration | | 2.0 and 0.6 LSB at tt, 10.8 and 3.1 at ss, 5.9 and 0.9 at ff | CI run |
-| Ring period at the bottom and top of the range | | 8.81 and 2.14 ns at tt, 28.57 and 2.86 ns at ss, 4.18 and 1.66 ns at ff | CI run, alignment bench |
-| Counter gate after the latch decision, top | (design aim one step) | 0.26 steps at tt, 0.27 at ss, 0.25 at ff, 0.22 at ff with -40 C | CI run, alignment bench |
+| Path offset, VIN against taps 1, 16 and 31, from the held voltages (project row) | within 0.25 LSB | -0.072 LSB at tt, -0.064 at ss, -0.031 at ff | CI run |
+| Terminal pairs, every device, ff (project row) | at most 1.95 V | 2.40 V (unmet), on the fall step; 2.20 V on the rise step and 2.22 V on the tap 31 to 32 change | CI run |
+| Raw span, 0.75 to 1.35 V | | 418 raw codes at tt, 364 at ss, 435 at ff | CI run |
+| Raw INL and DNL before calibration | | 2.1 and 0.65 LSB at tt, 10.8 and 3.1 at ss, 5.9 and 0.94 at ff | CI run |
+| Ring period at the bottom and top of the range | | 8.81 and 2.14 ns at tt, 28.57 and 2.86 ns at ss, 4.18 and 1.66 ns at ff, 8.94 and 1.83 ns at ff with -40 C | CI run, alignment bench |
+| Counter gate after the latch decision, top | (design aim one step) | 0.27 steps at tt, 0.27 at ss, 0.26 at ff, 0.22 at ff with -40 C | CI run, alignment bench |
+| Step spread of the 16 phase steps, worst of three inputs | | 30.3% at tt, 66.3% at ss, 27.9% at ff | CI run, ring bench |
 | Ring core area | | 7,603 um2 (147.3 by 51.6 um) | CI run, ring configuration |
 
-The drawn core carries 21 to 25 fF of wiring on each phase, most of it coupling between its phase
-tracks, so it runs 2.3 to 2.8 times slower than its schematic and the segments fall short of 16
-codes (doc/ring_core.rst, doc/failures/ring_track_coupling.rst). A tail scaled to drive that load
-was tried and gains too little at the top of the range, so the remedy left is a new floorplan. The
-INL meets its limit at every corner even so, 0.667 LSB at ss, where a raw code in the shortest
-segment is worth about 1.1 LSB. The path offset is taken from the held voltages, because a raw code is worth
-about 0.6 LSB with the drawn core. The ring configuration stays open because its ring bench loads
-the drawn core with the fine quantizer and counters, which are not drawn.
+The last CI run before this one (commit f9c385a) failed `function` (16 conversions) and `inl`
+(29 LSB) at ss, because the floating-node search took a selected tap switch's gate as driven and
+started it unboosted; that is mended (doc/failures/bus_start_state.rst). The first drawn core
+carries 21 to 25 fF of wiring on each phase, most of it coupling between its phase tracks, so it
+runs 2.3 to 2.8 times slower than its schematic and the segments fall short of 16 codes
+(doc/ring_core.rst, doc/failures/ring_track_coupling.rst). The compact drawing holds 18.2 to 21.7
+codes in the segments checked at tt and ff (12.0 at the bottom at ss), but costs about twice the
+CPU a conversion, which CI cannot carry yet (doc/simulation.rst). The INL meets its limit at every
+corner even so. The path offset is taken from the held voltages, because a raw code is worth about
+0.6 LSB with the drawn core. The ring configuration stays open because its ring bench loads the
+drawn core with the fine quantizer and counters, which are not drawn.
 
 The figures that are not met, and every part of the specification that is not built yet, are listed
 in `signoff/pending`, which CI prints.
@@ -148,30 +139,30 @@ at the end with the list of runs that did not pass.
 
 ## Simulation time
 
-Each conversion is one ngspice transient of the whole converter (1,116 devices, the drawn ring core
+Each conversion is one ngspice transient of the whole converter (1,144 devices, the drawn ring core
 among them) from the end of the previous count through the whole track, the count and the capture
 (101 ns), with the logic in d_cosim (doc/simulation.rst). The largest step is 40 ps at tt and ss
-and 30 ps at ff, chosen by the convergence check on the drawn ring core (`make convergence`), where
-no code moved by more than one raw code from a 5 ps run. The `terminals` bench keeps 10 ps and the
-`alignment` bench 20 ps. In the CI run one conversion took 127 s of CPU at tt, 87 s at ss and 120 s
-at ff, with eight or more simulations sharing the eight cores, against a budget of 60 s at tt, so
-the budget is not met.
+and 30 ps at ff, chosen on the landed drawing by the earlier rule, under which no code moved by
+more than one raw code from a 5 ps run. The check on continuous counts (`make convergence`) was run
+at every corner on the compact drawing only. The `terminals` bench keeps 10 ps and the `alignment`
+bench 20 ps. In the CI run named under Results one conversion took 118 s of CPU at tt, 93 s at ss
+and 132 s at ff, with eight or more simulations sharing the eight cores, against a budget of 60 s
+at tt, so the budget is not met.
 
 All benches of a run share the cores through lock-file slots in `build/ngspice_slots`, one ngspice
 process a slot. CI converts the 33 taps, the 32 midpoints and three VIN-path points at every corner,
 six step conversions a corner, three power conversions at tt, three terminal-check conversions at
 ff, the alignment sweep at every corner and at ff with -40 C, and the ring bench, and it runs the
-drawn core's configuration at the same time. The CI run named under Results took 4,865 s
-(81 minutes). The clean-clone run of the earlier commit "Pending list for the drawn core: segment
-codes and the ring configuration's loads", which converted the midpoints at tt alone at 20 and
-10 ps, took 5,822 s. Both are over the 60-minute bound of this project and the specification's
-30-minute aim, and the pending list carries it (conversion_cpu).
+drawn core's configuration at the same time. The CI run named under Results took 5,518 s
+(92 minutes), over the 60-minute bound of this project and the specification's 30-minute
+aim, and the pending list carries it (conversion_cpu). Each conversion runs two operating points
+before its transient, to find the floating nodes (doc/simulation.rst).
 
-Each conversion now runs two operating points before its transient, to find the floating nodes
-(doc/simulation.rst). A ring at full speed costs more: with the compact ring core a conversion took
-119 to 163 s at tt even with the first readout, and a clean `.ci/run` with the compact core and a
-full-speed readout was stopped after 58 minutes with 105 of about 230 conversions done, on course
-for about 125 minutes. That is why neither is landed yet.
+A ring at full speed costs about twice as much a conversion. The compact drawing, with the steps
+that the continuous check allows on it (80 ps at tt and ss, 20 ps at ff), cost 133 to 209 s at tt,
+103 to 190 s at ss and 284 to 352 s at ff under CI load, and a clean `.ci/run` with it (commit
+a4bf7c6) was stopped after 27 minutes with 48 conversions done, on course for about 130 minutes.
+That is why it is not landed.
 
 ## Layout of the project
 
