@@ -67,7 +67,8 @@ the converter. Every other block is its transistor-level schematic with estimate
 The CI run named below is `.ci/run` on a clean clone of commit d834b85 ("First drawing of the ring
 core back in the converter: the compact drawing at its allowed steps put CI near 130 minutes; its
 step table and frequency sweep stay as records"), with HOME empty, started at 05:49 UTC on
-2026-12-21 on the eight cores of this machine. Later commits change documents only.
+2026-12-21 on the eight cores of this machine. Later commits change documents and the reasons in
+the pending list only.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
