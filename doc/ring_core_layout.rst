@@ -196,7 +196,7 @@ to 21.7 raw codes a segment at tt and ff and 12.0 at the bottom at ss. It was la
 steps (commit 1fd536d, "Compact ring core landed with the step chosen on continuous counts"), and a
 clean CI run started on it was on course for about 130 minutes, because at the same accuracy a
 conversion cost about twice as much CPU as on this drawing (284 to 352 s at ff). It was taken out
-again before that run ended. The script stands in the project history as commits 52375af ("Ring
+again before that run ended (doc/failures/compact_core_ci_cost.rst). The script stands in the project history as commits 52375af ("Ring
 core drawn compact: two rows of four cells back to back, multi-finger devices, shielded phase
 tracks") and 1fd536d, with its notes in doc/failures/ring_core_wire_budget.rst and
 doc/failures/ring_core_resized_launch.rst. The cost of a conversion of a ring at full speed has to

@@ -50,7 +50,7 @@ input with no memory of the sample before. The converter calibrates itself at st
   9.4 fF of wiring a phase against 23.5 fF, 1596 um2) passed DRC and LVS and meets 16 raw codes a
   segment at tt and ff, but is not landed: its faster ring needs 20 ps at ff and about twice the
   CPU a conversion, and a clean CI run with it was on course for about 130 minutes, past the 120
-  after which a run does not land (doc/simulation.rst, doc/ring_core.rst).
+  after which a run does not land (doc/simulation.rst, doc/ring_core.rst, doc/failures/compact_core_ci_cost.rst).
 
 Loop break. The specification names transmission gates for breaking the loop in reset. The ring
 opens it with series enable devices inside every inverter instead, tied on except across the break.
