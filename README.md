@@ -5,7 +5,10 @@ VCO. It digitises the phase-current shunt amplifier of a motor-inverter controll
 single-ended, driven through 1 kOhm, on a 1.71 to 1.89 V supply from -40 to 125 C. Every conversion
 starts the ring from one fixed phase, so the count of phase steps in an 80 ns window follows the held
 input with no memory of the sample before. The converter calibrates itself at start-up against a
-33-tap resistor string.
+33-tap resistor string. The start-up calibration logic is not built yet (signoff/pending).
+
+The table holds only at the die temperature and supply at which it was made. After either has moved,
+the converter must be calibrated again by a reset, because background tracking is not built.
 
 ```
             +-------------+  hold   +----------------+  ph1..ph16  +----------------+  fq[7:0]
@@ -75,7 +78,7 @@ the pending list only.
 | Power while converting, tt, worst of bottom, middle, top | at most 1.5 mW | 0.926 mW (top), 0.655 mW (middle), 0.407 mW (bottom) | CI run |
 | Conversions out of order, 33 taps and 32 midpoints | 0 | 0 at tt, ss and ff | CI run |
 | INL at the 32 midpoints after calibration | within 1.0 LSB | 0.308 LSB at tt, 0.571 at ss, 0.571 at ff | CI run |
-| Fewest raw codes in a segment | at least 16 | 12 at tt, 7 at ss, 12 at ff (unmet) | CI run |
+| Fewest raw codes in a segment | at least 16 | 12 at tt, 7 at ss, 12 at ff (unmet); at ss one output code is missing, so the no-missing-codes row fails there | CI run |
 | First conversion after a full-scale step | within 1 LSB | 0.615 LSB at tt, 0 at ss and ff | CI run |
 | Ring start from reset, bottom, middle and top | 0 steps out of order | 0 at tt, ss and ff, in both configurations | CI run |
 | Decode errors over one ring period, both ends (project row) | 0 | 0 at tt, ss, ff and at ff with -40 C (project row alignment_cold) | CI run |
