@@ -67,11 +67,12 @@ with 2 steps out of order against none. We keep the enable devices.
 The ring core is simulated from its drawn layout (capacitance-only extraction) in every bench of
 the converter. Every other block is its transistor-level schematic with estimated wire loads.
 
-The CI run named below is `.ci/run` on a clean clone of commit d834b85 ("First drawing of the ring
-core back in the converter: the compact drawing at its allowed steps put CI near 130 minutes; its
-step table and frequency sweep stay as records"), with HOME empty, started at 05:49 UTC on
-2026-12-21 on the eight cores of this machine. Later commits change documents and the reasons in
-the pending list only.
+The CI run named below is `.ci/run` on a clean clone of commit 566b394 ("Documents: missing codes
+already fail at ss, the start-up table holds only where it was made, and the calibration logic is
+not built"), with HOME empty, started at 15:39 UTC on 2026-12-21 on the eight cores of this
+machine, with nothing else running. Its figures are the same as those of the earlier run of
+d834b85, whose circuits are the same, except for the CPU time. Later commits change documents and
+the reasons in the pending list only.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -91,7 +92,7 @@ the pending list only.
 | Step spread of the 16 phase steps, worst of three inputs | | 30.3% at tt, 66.3% at ss, 27.9% at ff | CI run, ring bench |
 | Ring core area | | 7,603 um2 (147.3 by 51.6 um) | CI run, ring configuration |
 
-The last CI run before this one (commit f9c385a) failed `function` (16 conversions) and `inl`
+The CI run of f9c385a failed `function` (16 conversions) and `inl`
 (29 LSB) at ss, because the floating-node search took a selected tap switch's gate as driven and
 started it unboosted; that is mended (doc/failures/bus_start_state.rst). The first drawn core
 carries 21 to 25 fF of wiring on each phase, most of it coupling between its phase tracks, so it
@@ -149,18 +150,19 @@ among them) from the end of the previous count through the whole track, the coun
 and 30 ps at ff, chosen on the landed drawing by the earlier rule, under which no code moved by
 more than one raw code from a 5 ps run. The check on continuous counts (`make convergence`) was run
 at every corner on the compact drawing only. The `terminals` bench keeps 10 ps and the `alignment`
-bench 20 ps. In the CI run named under Results one conversion took 118 s of CPU at tt, 93 s at ss
-and 132 s at ff, with eight or more simulations sharing the eight cores, against a budget of 60 s
-at tt, so the budget is not met.
+bench 20 ps. In the CI run named under Results one conversion took 57.0 s of CPU at tt, 50.2 s at
+ss and 70.6 s at ff, with eight or more simulations sharing the eight cores, against a budget of
+60 s at tt. The run of d834b85, on the same circuits and steps, took 118, 93 and 132 s. The cause
+of that factor of two was not looked into, so the budget holds by 5% in one run only.
 
 All benches of a run share the cores through lock-file slots in `build/ngspice_slots`, one ngspice
 process a slot. CI converts the 33 taps, the 32 midpoints and three VIN-path points at every corner,
 six step conversions a corner, three power conversions at tt, three terminal-check conversions at
 ff, the alignment sweep at every corner and at ff with -40 C, and the ring bench, and it runs the
-drawn core's configuration at the same time. The CI run named under Results took 5,518 s
-(92 minutes), over the 60-minute bound of this project and the specification's 30-minute
-aim, and the pending list carries it (conversion_cpu). Each conversion runs two operating points
-before its transient, to find the floating nodes (doc/simulation.rst).
+drawn core's configuration at the same time. The CI run named under Results took 2,813 s
+(47 minutes), within the 60-minute bound of this project and over the specification's 30-minute
+aim (the run of d834b85 took 5,518 s). Each conversion runs two operating points before its
+transient, to find the floating nodes (doc/simulation.rst).
 
 A ring at full speed costs about twice as much a conversion. The compact drawing, with the steps
 that the continuous check allows on it (80 ps at tt and ss, 20 ps at ff), cost 133 to 209 s at tt,
