@@ -250,11 +250,11 @@ so.
      - ``ring`` bench with the counter clear following the reset (0 steps out of order at every
        corner in the README's CI run) and the ``alignment`` bench.
    * - X4
-     - Seven raw codes in the bottom segment at ss leave an output code missing, and the start-up
-       table does not follow temperature or supply.
+     - Seven raw codes in the bottom segment at ss leave an output code missing. The start-up table
+       does not follow temperature or supply.
      - serious
-     - Stated in the README and the pending list.
-     - ``segment_codes`` row in CI.
+     - Stated in the README and pending list.
+     - ``segment_codes`` in CI. No bench judges the table's drift.
 
    * - L1
      - The first drawn ring core carried 23.5 fF of wiring on each phase (one row of single-finger

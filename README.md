@@ -152,8 +152,8 @@ more than one raw code from a 5 ps run. The check on continuous counts (`make co
 at every corner on the compact drawing only. The `terminals` bench keeps 10 ps and the `alignment`
 bench 20 ps. In the CI run named under Results one conversion took 57.0 s of CPU at tt, 50.2 s at
 ss and 70.6 s at ff, with eight or more simulations sharing the eight cores, against a budget of
-60 s at tt. The run of d834b85, on the same circuits and steps, took 118, 93 and 132 s. The cause
-of that factor of two was not looked into, so the budget holds by 5% in one run only.
+60 s at tt. Earlier runs on the same circuits took about twice as long, so the budget holds by 5%
+in one run only (doc/simulation.rst, section Cost).
 
 All benches of a run share the cores through lock-file slots in `build/ngspice_slots`, one ngspice
 process a slot. CI converts the 33 taps, the 32 midpoints and three VIN-path points at every corner,
@@ -161,8 +161,8 @@ six step conversions a corner, three power conversions at tt, three terminal-che
 ff, the alignment sweep at every corner and at ff with -40 C, and the ring bench, and it runs the
 drawn core's configuration at the same time. The CI run named under Results took 2,813 s
 (47 minutes), within the 60-minute bound of this project and over the specification's 30-minute
-aim (the run of d834b85 took 5,518 s). Each conversion runs two operating points before its
-transient, to find the floating nodes (doc/simulation.rst).
+aim. Each conversion runs two operating points before its transient, to find the floating nodes
+(doc/simulation.rst).
 
 A ring at full speed costs about twice as much a conversion. The compact drawing, with the steps
 that the continuous check allows on it (80 ps at tt and ss, 20 ps at ff), cost 133 to 209 s at tt,
