@@ -169,12 +169,21 @@ iterations in 8.4 s (5.5 ms an iteration, 70% of it in device load). The same de
 twelve other simulations on the eight cores, took 13.3 ms an iteration. A whole conversion at 20 ps
 is about 5,000 time points and 17,000 iterations, about 95 s alone.
 
-In the CI run named in the README (566b394), at 40 ps at tt and ss and 30 ps at ff on the first
-drawing, the conversions took 57.0 s of CPU at tt, 50.2 s at ss and 70.6 s at ff, and the whole
-run 2,813 s. The run of d834b85, on the same circuits and steps, gave 118, 93 and 132 s and
-5,518 s, the CI run of 0f6fdfe 127, 87 and 120 s, and the run before it, at 20 ps and 10 ps, 169,
-146 and 315 s. The cause of the factor of two between the last two runs was not looked into, so
-the budget of 60 s at tt is met by 5% in one run only. Steps above
+The conversions of the first drawing at 40 ps at tt and ss and 30 ps at ff took, in three CI runs
+of the same circuits and steps:
+
+======== ====== ====== ====== ========
+Commit   tt     ss     ff     whole run
+======== ====== ====== ====== ========
+d834b85  118 s  93 s   132 s  5,518 s
+566b394  57.0 s 50.2 s 70.6 s 2,813 s
+0fb905c  76.0 s 65.6 s 97.6 s 3,560 s
+======== ====== ====== ====== ========
+
+The last two ran one after the other on the same eight cores, with nothing else of the project
+running. The cause of the spread was not looked into. The CI run of 0f6fdfe gave 127, 87 and 120 s,
+and the run before it, at 20 ps and 10 ps, 169, 146 and 315 s. The budget of 60 s at tt is met in
+one run of three and stays on the pending list. Steps above
 40 ps were tried only on the compact drawing (section Largest step). The other levers left are
 fewer devices (the 33 tap switches are 264 of the 1,144) and a shorter run.
 

@@ -67,12 +67,12 @@ with 2 steps out of order against none. We keep the enable devices.
 The ring core is simulated from its drawn layout (capacitance-only extraction) in every bench of
 the converter. Every other block is its transistor-level schematic with estimated wire loads.
 
-The CI run named below is `.ci/run` on a clean clone of commit 566b394 ("Documents: missing codes
-already fail at ss, the start-up table holds only where it was made, and the calibration logic is
-not built"), with HOME empty, started at 15:39 UTC on 2026-12-21 on the eight cores of this
-machine, with nothing else running. Its figures are the same as those of the earlier run of
-d834b85, whose circuits are the same, except for the CPU time. Later commits change documents and
-the reasons in the pending list only.
+The CI run named below is `.ci/run` on a clean clone of commit 0fb905c ("Design review row X4 names
+what no bench judges; README points to the simulation notes for the earlier CPU times"), with HOME
+empty and a copy of the locked limits beside the clone, started at 16:50 UTC on 2026-12-21 on the
+eight cores of this machine, with nothing else of the project running. The runs of 566b394 and
+d834b85, on the same circuits, printed the same figures and differed only in CPU time. Later commits
+change documents and the reasons in the pending list only.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -150,19 +150,20 @@ among them) from the end of the previous count through the whole track, the coun
 and 30 ps at ff, chosen on the landed drawing by the earlier rule, under which no code moved by
 more than one raw code from a 5 ps run. The check on continuous counts (`make convergence`) was run
 at every corner on the compact drawing only. The `terminals` bench keeps 10 ps and the `alignment`
-bench 20 ps. In the CI run named under Results one conversion took 57.0 s of CPU at tt, 50.2 s at
-ss and 70.6 s at ff, with eight or more simulations sharing the eight cores, against a budget of
-60 s at tt. Earlier runs on the same circuits took about twice as long, so the budget holds by 5%
-in one run only (doc/simulation.rst, section Cost).
+bench 20 ps. In the CI run named under Results one conversion took 76.0 s of CPU at tt, 65.6 s at
+ss and 97.6 s at ff, with eight or more simulations sharing the eight cores, against a budget of
+60 s at tt, so the budget is not met. Three CI runs of the same circuits gave 57.0 to 118 s at tt
+(doc/simulation.rst, section Cost).
 
 All benches of a run share the cores through lock-file slots in `build/ngspice_slots`, one ngspice
 process a slot. CI converts the 33 taps, the 32 midpoints and three VIN-path points at every corner,
 six step conversions a corner, three power conversions at tt, three terminal-check conversions at
 ff, the alignment sweep at every corner and at ff with -40 C, and the ring bench, and it runs the
-drawn core's configuration at the same time. The CI run named under Results took 2,813 s
-(47 minutes), within the 60-minute bound of this project and over the specification's 30-minute
-aim. Each conversion runs two operating points before its transient, to find the floating nodes
-(doc/simulation.rst).
+drawn core's configuration at the same time. The CI run named under Results took 3,560 s
+(59 minutes), 40 s inside the 60-minute bound of this project and nearly twice the specification's
+30-minute aim. The same circuits took 2,813 to 5,518 s in other runs, so the bound is not held with
+any margin, and the pending list carries it (conversion_cpu). Each conversion runs two operating
+points before its transient, to find the floating nodes (doc/simulation.rst).
 
 A ring at full speed costs about twice as much a conversion. The compact drawing, with the steps
 that the continuous check allows on it (80 ps at tt and ss, 20 ps at ff), cost 133 to 209 s at tt,
