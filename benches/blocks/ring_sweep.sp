@@ -31,11 +31,16 @@ let index = 0
 foreach vgate 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10
   alter vsrc dc=$vgate
 
-* the slowest point needs a longer run to hold three periods at ss
+* The drawn core runs at about 14 and 34 MHz at 0.60 and 0.65 V at ss, so those two points need
+* longer runs to hold three periods.
   if $vgate = 0.60
-    tran 10p 90n 0 10p
+    tran 10p 300n 0 10p
   else
-    tran 10p 50n 0 10p
+    if $vgate = 0.65
+      tran 10p 150n 0 10p
+    else
+      tran 10p 50n 0 10p
+    end
   end
 
 * frequency from every whole period between the second rising crossing and the last
