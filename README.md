@@ -72,7 +72,8 @@ what no bench judges; README points to the simulation notes for the earlier CPU 
 empty and a copy of the locked limits beside the clone, started at 16:50 UTC on 2026-12-21 on the
 eight cores of this machine, with nothing else of the project running. The runs of 566b394 and
 d834b85, on the same circuits, printed the same figures and differed only in CPU time. Later commits
-change documents and the reasons in the pending list only.
+change documents, the reasons in the pending list and the run lengths of the `ring_sweep` block
+deck, which CI does not run. A clean CI run of 14627d9 printed the same figures.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
