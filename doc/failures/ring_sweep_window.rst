@@ -17,5 +17,6 @@ Fix
 ---
 The deck runs 300 ns at 0.60 V and 150 ns at 0.65 V. With those windows ``signoff sim
 benches/blocks/ring.toml ring_sweep --corner ss`` gave every point, with 3 and 4 whole periods at
-the two slowest points, and no step out of order. The tt run was not repeated with the longer
-windows.
+the two slowest points, and no step out of order. The same command at tt, on a fresh clone of
+cd12a45, also passed with the longer windows: no step out of order, and a step spread of 30.3% at
+the bottom, 26.8% at the middle and 25.6% at the top of the sweep.
