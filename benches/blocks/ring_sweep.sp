@@ -31,7 +31,7 @@ let index = 0
 foreach vgate 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10
   alter vsrc dc=$vgate
 
-* The drawn core runs at about 14 and 34 MHz at 0.60 and 0.65 V at ss, so those two points need
+* The drawn core runs at about 14 and 35 MHz at 0.60 and 0.65 V at ss, so those two points need
 * longer runs to hold three periods.
   if $vgate = 0.60
     tran 10p 300n 0 10p
