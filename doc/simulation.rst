@@ -169,7 +169,7 @@ iterations in 8.4 s (5.5 ms an iteration, 70% of it in device load). The same de
 twelve other simulations on the eight cores, took 13.3 ms an iteration. A whole conversion at 20 ps
 is about 5,000 time points and 17,000 iterations, about 95 s alone.
 
-The conversions of the first drawing at 40 ps at tt and ss and 30 ps at ff took, in six CI runs
+The conversions of the first drawing at 40 ps at tt and ss and 30 ps at ff took, in eight CI runs
 of the same circuits and steps:
 
 ======== ====== ====== ====== ========
@@ -181,13 +181,16 @@ d834b85  118 s  93 s   132 s  5,518 s
 6300b8f  66.9 s 67.1 s 84.3 s 3,379 s
 14627d9  76.1 s 62.4 s 99.0 s 3,401 s
 ea772d2  42.6 s 43.8 s 52.4 s 2,173 s
+67e8060  43.1 s 39.3 s 92.9 s 2,446 s
+67e8060  94.1 s 85.8 s 118 s  4,574 s
 ======== ====== ====== ====== ========
 
 The runs from 566b394 on each ran alone on the same eight cores, with nothing else of the project
-running. The cause of the spread was not looked into. The CI run of 0f6fdfe gave 127, 87 and 120 s,
-and the run before it, at 20 ps and 10 ps, 169, 146 and 315 s. The budget of 60 s at tt is met in
-two runs of six and stays on the pending list. Steps above
-40 ps were tried only on the compact drawing (section Largest step). The other levers left are
+running. The two runs of 67e8060, the same commit on clean clones, differ by about a factor of two
+(2.2 at tt, 1.9 whole), and the second took 974 s past the 60-minute bound. The cause of the spread
+was not looked into. The CI run of 0f6fdfe gave 127, 87 and 120 s, and the run before it, at 20 ps
+and 10 ps, 169, 146 and 315 s. The budget of 60 s at tt is met in three runs of eight and stays on
+the pending list. Steps above 40 ps were tried only on the compact drawing (section Largest step). The other levers left are
 fewer devices (the 33 tap switches are 264 of the 1,144) and a shorter run.
 
 A profile of midpoint 16 at tt and 40 ps (``rusage all`` after the transient, with other simulations

@@ -162,9 +162,10 @@ six step conversions a corner, three power conversions at tt, three terminal-che
 ff, the alignment sweep at every corner and at ff with -40 C, and the ring bench, and it runs the
 drawn core's configuration at the same time. The CI run named under Results took 3,560 s
 (59 minutes), 40 s inside the 60-minute bound of this project and nearly twice the specification's
-30-minute aim. The same circuits took 2,813 to 5,518 s in other runs, so the bound is not held with
-any margin, and the pending list carries it (conversion_cpu). Each conversion runs two operating
-points before its transient, to find the floating nodes (doc/simulation.rst).
+30-minute aim. The same circuits took 2,173 to 5,518 s in other runs, among them 2,446 and 4,574 s
+in two clean runs of 67e8060, which changes documents only, so the bound is not held, and the
+pending list carries it (conversion_cpu). Each conversion runs two operating points before its
+transient, to find the floating nodes (doc/simulation.rst).
 
 A ring at full speed costs about twice as much a conversion. The compact drawing, with the steps
 that the continuous check allows on it (80 ps at tt and ss, 20 ps at ff), cost 133 to 209 s at tt,
